@@ -1,0 +1,47 @@
+# ---------------------------------------------------------------------------
+# Makefile   Auclane set-up, benches, tests and sign-off
+# ---------------------------------------------------------------------------
+CORNER ?= tt
+CODE   ?=
+PYTHON ?= python3
+CONFIG := signoff/auclane.toml
+
+.PHONY: setup test row startup mismatch segment taps signoff lock clean
+
+# ---- set-up ----------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH" >&2; exit 1; }
+	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
+
+# ---- tests -----------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ---- benches ---------------------------------------------------------------
+# CODE adds one width code between 0 and 63 to the row's two end codes.
+row:
+	@if [ -n "$(CODE)" ]; then \
+	  case "$(CODE)" in ''|*[!0-9]*) echo "row: CODE must be a whole number from 0 to 63, not '$(CODE)'" >&2; exit 2;; esac; \
+	  if [ "$(CODE)" -gt 63 ]; then echo "row: CODE must be from 0 to 63, not $(CODE)" >&2; exit 2; fi; \
+	  signoff sim $(CONFIG) row --corner $(CORNER) --at code_extra=$(CODE); \
+	else \
+	  signoff sim $(CONFIG) row --corner $(CORNER); \
+	fi
+
+startup segment taps:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+mismatch:
+	signoff sim $(CONFIG) mismatch --corner tt
+
+# ---- sign-off --------------------------------------------------------------
+signoff:
+	signoff run $(CONFIG)
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build spec

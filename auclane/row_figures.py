@@ -1,0 +1,92 @@
+# ---------------------------------------------------------------------------
+# row_figures.py   Gate width, skew and coverage from the row's taps
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass
+
+import numpy as np
+
+from .waveform import WaveformError, crossings
+
+FULL_SWING = 0.9
+
+
+@dataclass
+class Pulse:
+    rise: float
+    fall: float
+
+    @property
+    def width(self):
+        return self.fall - self.rise
+
+
+def tap_pulse(time, value, vdd, start, stop):
+    """The first gate pulse of one tap inside [start, stop), or None.
+
+    A pulse counts only where the tap output rises through half supply, reaches
+    FULL_SWING of the supply and falls back through half supply in the window.
+    """
+    inside = (time >= start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"no samples between {start:g} s and {stop:g} s")
+    t, v = time[inside], value[inside]
+
+    rises = crossings(t, v, vdd / 2, "rise")
+    if rises.size == 0:
+        return None
+    falls = crossings(t, v, vdd / 2, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        return None
+
+    during = (t >= rises[0]) & (t <= falls[0])
+    if np.max(v[during], initial=vdd / 2) < FULL_SWING * vdd:
+        return None
+    return Pulse(rises[0], falls[0])
+
+
+def code_figures(pulses):
+    """Figures of one code from the ten taps' pulses (None where a tap had none)."""
+    gated = [pulse for pulse in pulses if pulse is not None]
+    result = {"gated_taps": len(gated)}
+    if len(gated) >= 2:
+        rises = [pulse.rise for pulse in gated]
+        widths = [pulse.width for pulse in gated]
+        result["skew"] = max(rises) - min(rises)
+        result["width_spread"] = max(widths) - min(widths)
+    if pulses[-1] is not None:
+        result["far_width"] = pulses[-1].width
+    return result
+
+
+def row_figures(short, long):
+    """The row bench's figures from the code-0 and code-63 results, in ps and counts."""
+    figures = {"gated_taps": min(short["gated_taps"], long["gated_taps"])}
+    if "far_width" in short:
+        figures["width_short_ps"] = short["far_width"] * 1e12
+    if "far_width" in long:
+        figures["width_long_ps"] = long["far_width"] * 1e12
+    for name in ("skew", "width_spread"):
+        if name in short and name in long:
+            figures[f"{name}_ps"] = max(short[name], long[name]) * 1e12
+    return figures
+
+
+def steady_window(time, gate_in, vdd):
+    """The gating period that starts at the second GATE_IN rising edge."""
+    rises = crossings(time, gate_in, vdd / 2, "rise")
+    if rises.size < 2:
+        raise WaveformError(f"GATE_IN rose {rises.size} times; the bench needs two periods")
+    stop = rises[2] if rises.size > 2 else time[-1]
+    return rises[1], stop
+
+
+def code_from_file(path, vdd, taps=10):
+    """Figures of one code from the row bench's wrdata file."""
+    from .waveform import read_wrdata
+
+    names = ["v(gate_in)"] + [f"v(gpix{k})" for k in range(1, taps + 1)]
+    time, waves = read_wrdata(path, names)
+    start, stop = steady_window(time, waves["v(gate_in)"], vdd)
+    pulses = [tap_pulse(time, waves[f"v(gpix{k})"], vdd, start, stop) for k in range(1, taps + 1)]
+    return code_figures(pulses)

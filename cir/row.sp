@@ -1,0 +1,55 @@
+* ---------------------------------------------------------------------------
+* row.sp   Auclane row: bias, delay generator, drivers, lines and taps
+* ---------------------------------------------------------------------------
+* Reads the tap sizes (tap_wp1 .. tap_wn10) from tap_sizes.sp, which every
+* bench that places a row includes.
+
+.subckt row VDD VSS GATE_IN W0 W1 W2 W3 W4 W5 TEST_EN RING_OUT
++ GPIX1 GPIX2 GPIX3 GPIX4 GPIX5 GPIX6 GPIX7 GPIX8 GPIX9 GPIX10
+
+* ---- bias -----------------------------------------------------------------
+XREF   VDD VSS ibank ifloor                                  bias_ref
+XBANK  VDD VSS ibank W0 W1 W2 W3 W4 W5 icode ifix            code_bank
+XSLEW  VDD VSS ifloor islew_g islew_gd                       slew_bias
+
+* ---- edges -----------------------------------------------------------------
+XDLY   VDD VSS GATE_IN icode ifix TEST_EN gate_e gate_delay_e RING_OUT  delay_gen
+XDRVG  VDD VSS gate_e       g0 islew_g                       row_driver
+XDRVD  VDD VSS gate_delay_e d0 islew_gd                      row_driver
+
+* ---- block-to-block wires (estimated) ---------------------------------------
+* bias nets run about 200 um, edge nets about 50 um, between the blocks
+XCW1   ibank        VSS  cparasitic c=20f
+XCW2   ifloor       VSS  cparasitic c=20f
+XCW3   icode        VSS  cparasitic c=20f
+XCW4   ifix         VSS  cparasitic c=20f
+XCW5   islew_g      VSS  cparasitic c=20f
+XCW6   islew_gd     VSS  cparasitic c=20f
+XCW7   gate_e       VSS  cparasitic c=5f
+XCW8   gate_delay_e VSS  cparasitic c=5f
+
+* ---- row lines ---------------------------------------------------------------
+XSEG1  g0 g1  d0 d1  VSS  row_segment
+XSEG2  g1 g2  d1 d2  VSS  row_segment
+XSEG3  g2 g3  d2 d3  VSS  row_segment
+XSEG4  g3 g4  d3 d4  VSS  row_segment
+XSEG5  g4 g5  d4 d5  VSS  row_segment
+XSEG6  g5 g6  d5 d6  VSS  row_segment
+XSEG7  g6 g7  d6 d7  VSS  row_segment
+XSEG8  g7 g8  d7 d8  VSS  row_segment
+XSEG9  g8 g9  d8 d9  VSS  row_segment
+XSEG10 g9 g10 d9 d10 VSS  row_segment
+
+* ---- taps --------------------------------------------------------------------
+XTAP1  VDD VSS g1  d1  GPIX1  tap_rx wp={tap_wp1}  wn={tap_wn1}
+XTAP2  VDD VSS g2  d2  GPIX2  tap_rx wp={tap_wp2}  wn={tap_wn2}
+XTAP3  VDD VSS g3  d3  GPIX3  tap_rx wp={tap_wp3}  wn={tap_wn3}
+XTAP4  VDD VSS g4  d4  GPIX4  tap_rx wp={tap_wp4}  wn={tap_wn4}
+XTAP5  VDD VSS g5  d5  GPIX5  tap_rx wp={tap_wp5}  wn={tap_wn5}
+XTAP6  VDD VSS g6  d6  GPIX6  tap_rx wp={tap_wp6}  wn={tap_wn6}
+XTAP7  VDD VSS g7  d7  GPIX7  tap_rx wp={tap_wp7}  wn={tap_wn7}
+XTAP8  VDD VSS g8  d8  GPIX8  tap_rx wp={tap_wp8}  wn={tap_wn8}
+XTAP9  VDD VSS g9  d9  GPIX9  tap_rx wp={tap_wp9}  wn={tap_wn9}
+XTAP10 VDD VSS g10 d10 GPIX10 tap_rx wp={tap_wp10} wn={tap_wn10}
+
+.ends row

@@ -1,0 +1,52 @@
+* ---------------------------------------------------------------------------
+* slew_bias.sp   Driver slope bias from a tap switching-point replica
+* ---------------------------------------------------------------------------
+
+.subckt slew_bias VDD VSS IFLOOR ISLEW_G ISLEW_GD
+
+* ---------------------------------------------------------------------------
+* Switching-point replica
+* ---------------------------------------------------------------------------
+* The stack current is (VDD - Vsg_p - Vgs_n) / R. The PMOS has the taps'
+* channel length and runs near threshold, so the current follows the
+* receivers' threshold split and the compensation follows R_rppd x C.
+XMPR  P P VDD VDD sg13_lv_pmos w=100u l=0.13u ng=10 as=22p ad=19p ps=124.4u pd=103.8u     $ tap length, wide enough to sit near |Vtp|
+XR    P Q VSS rppd w=1u l=76u                                                               $ about 20 kohm, 23 uA at tt
+XMNR  Q Q VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u       $ 0.3u sets the NMOS share of the corner tracking
+
+* Half-scale copy
+XMNC  D Q VSS VSS sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u        $ half of MNR to save current
+
+* ---------------------------------------------------------------------------
+* Floor current
+* ---------------------------------------------------------------------------
+* Only an eighth of IFLOOR is added. A larger floor holds the current up at
+* ss_cold, where the threshold split is smallest, and the skew tracking
+* is lost.
+XMNF  IFLOOR IFLOOR VSS VSS sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8 units, ratio 8:1 to MNFM
+XMNFM D IFLOOR VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ one unit of 2u/4u
+
+* ---------------------------------------------------------------------------
+* Sum and output mirror
+* ---------------------------------------------------------------------------
+XMPD  D D VDD VDD sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u         $ long channel, 1:1 with MPM
+XMPM  X D VDD VDD sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u         $ equal to MPD
+XMNM  X X VSS VSS sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u          $ 2 units of 2u/4u, 16 um^2
+
+* Output legs
+* MNM, MG and MGD share one 2u/4u unit and are placed in one common-centroid
+* array with dummies. Each leg is 96 um^2 at an overdrive of about 0.2 V,
+* which puts the leg-to-leg sigma near 0.4 %.
+XMG   ISLEW_G  X VSS VSS sg13_lv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 12 units, 6 x MNM, 92 uA at tt
+XMGD  ISLEW_GD X VSS VSS sg13_lv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ equal to MG
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+XCWP  P      VSS cparasitic c=3f
+XCWQ  Q      VSS cparasitic c=2f
+XCWD  D      VSS cparasitic c=3f
+XCWX  X      VSS cparasitic c=5f
+XCWF  IFLOOR VSS cparasitic c=2f
+
+.ends slew_bias

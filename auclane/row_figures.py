@@ -45,10 +45,17 @@ def tap_pulse(time, value, vdd, start, stop):
     return Pulse(rises[0], falls[0])
 
 
-def code_figures(pulses):
-    """Figures of one code from the ten taps' pulses (None where a tap had none)."""
+def code_figures(pulses, gate_fall=None):
+    """Figures of one code from the ten taps' pulses (None where a tap had none).
+
+    gate_fall is GATE_IN's falling edge in the same period. Every tap whose pulse
+    has ended before it cannot have had its gate cut by GATE falling, so the
+    high-time margin is that edge less the latest pulse end.
+    """
     gated = [pulse for pulse in pulses if pulse is not None]
     result = {"gated_taps": len(gated)}
+    if gate_fall is not None and gated:
+        result["high_margin"] = gate_fall - max(pulse.fall for pulse in gated)
     if len(gated) >= 2:
         rises = [pulse.rise for pulse in gated]
         widths = [pulse.width for pulse in gated]
@@ -69,6 +76,8 @@ def row_figures(short, long):
     for name in ("skew", "width_spread"):
         if name in short and name in long:
             figures[f"{name}_ps"] = max(short[name], long[name]) * 1e12
+    if "high_margin" in short and "high_margin" in long:
+        figures["high_margin_ps"] = min(short["high_margin"], long["high_margin"]) * 1e12
     return figures
 
 
@@ -81,6 +90,15 @@ def steady_window(time, gate_in, vdd):
     return rises[1], stop
 
 
+def gate_fall_time(time, gate_in, vdd, start, stop):
+    """GATE_IN's falling edge inside the window."""
+    falls = crossings(time, gate_in, vdd / 2, "fall")
+    falls = falls[(falls > start) & (falls < stop)]
+    if falls.size == 0:
+        raise WaveformError("GATE_IN does not fall inside the gating period")
+    return falls[0]
+
+
 def code_from_file(path, vdd, taps=10):
     """Figures of one code from the row bench's wrdata file."""
     from .waveform import read_wrdata
@@ -88,5 +106,6 @@ def code_from_file(path, vdd, taps=10):
     names = ["v(gate_in)"] + [f"v(gpix{k})" for k in range(1, taps + 1)]
     time, waves = read_wrdata(path, names)
     start, stop = steady_window(time, waves["v(gate_in)"], vdd)
+    gate_fall = gate_fall_time(time, waves["v(gate_in)"], vdd, start, stop)
     pulses = [tap_pulse(time, waves[f"v(gpix{k})"], vdd, start, stop) for k in range(1, taps + 1)]
-    return code_figures(pulses)
+    return code_figures(pulses, gate_fall)

@@ -14,8 +14,8 @@ from auclane.mismatch_figures import (far_width, started, twin_header,  # noqa: 
                                       width_deviation_pct)
 from auclane.waveform import WaveformError  # noqa: E402
 
-# Code nearest a 300 ps far-tap gate at typical, from the row bench at tt.
-CODE_300PS = 40
+# Code nearest a 300 ps far-tap gate at typical: W = 30 gave 307 ps in the row bench at tt.
+CODE_300PS = 30
 
 RAMP_START = 1e-6
 RAMP_TIME = 10e-6

@@ -8,6 +8,7 @@ Auclane row: whole row at the gating rate, width codes 0 and 63
 .include $ROOT/cir/row.sp
 
 .param wcode = 0
+.param t_high = '0.5 / fgate'
 .param code_extra = -1
 .csparam extra_code = 'code_extra'
 .csparam period  = '1 / fgate'
@@ -15,7 +16,7 @@ Auclane row: whole row at the gating rate, width codes 0 and 63
 
 * ---- supply and inputs --------------------------------------------------------
 Vdd    vdd   0 {vdd}
-Vgate  gsrc  0 pulse(0 {vdd} 5n 100p 100p {0.5 / fgate - 100p} {1 / fgate})
+Vgate  gsrc  0 pulse(0 {vdd} 5n 100p 100p {t_high - 100p} {1 / fgate})
 Rgate  gsrc  gate_in 50
 Vten   tsrc  0 0
 Rten   tsrc  test_en 50

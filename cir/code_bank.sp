@@ -37,8 +37,8 @@ XW5    ICODE   W5      drain5  VDD  sg13_lv_pmos w=32u  l=0.13u ng=32  as=6.38p 
 * and copy the code switches' drop, so all outputs keep the same ratio.
 XK     drain_base  IBANK  VDD         VDD  sg13_lv_pmos w=8u    l=3u    ng=8    as=1.82p   ad=1.52p   ps=13.64u   pd=11.04u   $ 8 units, k0
 XKS    ICODE       VSS    drain_base  VDD  sg13_lv_pmos w=8u    l=0.13u ng=8    as=1.82p   ad=1.52p   ps=13.64u   pd=11.04u   $ matches the code switches
-XF     drain_fix   IBANK  VDD         VDD  sg13_lv_pmos w=142u  l=3u    ng=142  as=27.28p  ad=26.98p  ps=198.56u  pd=195.96u  $ 142 units, twice ICODE at W = 0
-XFS    IFIX        VSS    drain_fix   VDD  sg13_lv_pmos w=142u  l=0.13u ng=142  as=27.28p  ad=26.98p  ps=198.56u  pd=195.96u  $ matches the code switches
+XF     drain_fix   IBANK  VDD         VDD  sg13_lv_pmos w=89u   l=3u    ng=89   as=17.06p  ad=17.06p  ps=124.12u  pd=124.12u  $ 89 units, 1.25 times ICODE at W = 0
+XFS    IFIX        VSS    drain_fix   VDD  sg13_lv_pmos w=89u   l=0.13u ng=89   as=17.06p  ad=17.06p  ps=124.12u  pd=124.12u  $ matches the code switches
 
 * ---------------------------------------------------------------------------
 * Wire loads

@@ -61,6 +61,15 @@ def test_code_figures_worst_in_either_order():
         assert figures["gated_taps"] == 2
 
 
+def test_high_margin_is_gate_fall_less_latest_end():
+    early_end = Pulse(1.0e-9, 1.3e-9)
+    late_end = Pulse(1.1e-9, 1.9e-9)
+    for pulses in ([early_end, late_end], [late_end, early_end]):
+        assert code_figures(pulses, 2.5e-9)["high_margin"] == pytest.approx(0.6e-9)
+    assert code_figures([late_end], 1.5e-9)["high_margin"] == pytest.approx(-0.4e-9)
+    assert "high_margin" not in code_figures([late_end])
+
+
 def test_code_figures_far_width_is_last_tap():
     figures = code_figures([Pulse(0, 500e-12), Pulse(0, 300e-12)])
     assert figures["far_width"] == pytest.approx(300e-12)
@@ -68,15 +77,19 @@ def test_code_figures_far_width_is_last_tap():
 
 
 def test_row_figures_takes_worst_code_in_either_order():
-    a = {"gated_taps": 10, "far_width": 100e-12, "skew": 20e-12, "width_spread": 5e-12}
-    b = {"gated_taps": 9, "far_width": 2000e-12, "skew": 40e-12, "width_spread": 3e-12}
+    a = {"gated_taps": 10, "far_width": 100e-12, "skew": 20e-12, "width_spread": 5e-12,
+         "high_margin": 15e-9}
+    b = {"gated_taps": 9, "far_width": 2000e-12, "skew": 40e-12, "width_spread": 3e-12,
+         "high_margin": 12e-9}
     first = row_figures(a, b)
     assert first["width_short_ps"] == pytest.approx(100)
     assert first["width_long_ps"] == pytest.approx(2000)
     assert first["skew_ps"] == pytest.approx(40)
     assert first["width_spread_ps"] == pytest.approx(5)
     assert first["gated_taps"] == 9
+    assert first["high_margin_ps"] == pytest.approx(12000)
     second = row_figures(b, a)
+    assert second["high_margin_ps"] == pytest.approx(12000)
     assert second["skew_ps"] == pytest.approx(40)
     assert second["width_spread_ps"] == pytest.approx(5)
     assert second["gated_taps"] == 9
@@ -111,6 +124,7 @@ def test_code_from_file_known_row(tmp_path):
     assert figures["skew"] == pytest.approx(45e-12, abs=0.5e-12)
     assert figures["width_spread"] == pytest.approx(18e-12, abs=0.5e-12)
     assert figures["far_width"] == pytest.approx(318e-12, abs=0.5e-12)
+    assert figures["high_margin"] == pytest.approx(20e-9 - 2.045e-9 - 318e-12, abs=1e-12)
 
 
 def test_missing_file_fails(tmp_path):

@@ -67,8 +67,8 @@ runs are schematic figures.
        ``mismatch.started`` could not fail.
      - moderate
      - Every sample and its twin start from 0 V through the 10 us ramp. The start-up leg was
-       then found not to be needed by the kit's models (doc/notes), so the figure still cannot
-       show a dead leg.
+       then found not to be needed by the kit's models (note on the start-up leg), so the
+       figure still cannot show a dead leg.
      - ``mismatch.started``; the limitation is kept in signoff/pending.
    * - R7
      - 213 bank units on the beta multiplier's loop node stretch its settling to 1.4 us at
@@ -104,7 +104,9 @@ runs are schematic figures.
        GATE_IN pulse shorter than the widest gate plus the slowest ramp cuts the gate, and a
        half-period pulse never shows it.
      - moderate
-     - A minimum GATE_IN high time is specified in the datasheet, and the row bench runs at
-       it at every corner.
+     - Minimum GATE_IN high and low times of 10 ns are specified in the datasheet, and the row
+       bench runs at them at every corner. The case held: a 5 ns high time at ss_cold cut the
+       W = 63 gate from 4190 ps to 2872 ps and gave a margin of -2390 ps (one schematic run of
+       the row deck).
      - Rows ``gate_high_margin`` and ``gate_min_times_taps`` at every corner, with GATE_IN
        high and low for 10 ns each.

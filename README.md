@@ -34,9 +34,9 @@ Every bias current comes from one reference. The blocks are hand-written SPICE s
 ## 2. Results
 
 The table gives the row's figures on the schematic (transistors, kit models, estimated wire
-loads) from one `signoff run signoff/auclane.toml` on 2026-12-20, at each of the five locked
-corners. Nothing is drawn yet, so no figure comes from an extracted layout. The limits are the
-specification's.
+loads) from the `signoff run signoff/auclane.toml` of `.ci/run` in a clean clone on
+2026-12-20, at each of the five locked corners. Nothing is drawn yet, so no figure comes from
+an extracted layout. The limits are the specification's.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -46,15 +46,16 @@ specification's.
 | Width spread, 10 taps (ps) | at most 30 | 0.20 | 0.41 | 0.41 | 0.41 | 0.17 |
 | Taps gated, fewest of both codes | 10 | 10 | 10 | 10 | 10 | 10 |
 | Reference settling after the ramp (ns) | at most 1000 | 0 | 0 | 0 | 0 | 0 |
-| Last tap's pulse end before GATE_IN falls, 10 ns high (ps) | at least 0 | 5197 | 1223 | 4050 | 5680 | 6513 |
+| Last tap's pulse end before GATE_IN falls, 10 ns high and low (ps) | at least 0 | 5151 | 1111 | 4013 | 5621 | 6480 |
+| Taps gated at 10 ns high and low, both codes | 10 | 10 | 10 | 10 | 10 | 10 |
 
 The row draws 1.52 mW at tt, 1.2 V and 25 MHz gating (limit 4 mW). In the 40-run mismatch
-bench at 1.08 V the width at the 300 ps code (W = 30, 307 ps at tt) stays within -19.0 % to
+bench at 1.08 V the width at the 300 ps code (W = 30, 307 ps at tt in `make row CODE=30`) stays within -19.0 % to
 +11.2 % of the mismatch-free run at -20 C (sigma 7.5 %) and within -19.4 % to +18.1 % at 85 C
 (sigma 9.4 %), against the limit of 25 %. Every run starts. At 50 MHz the widths hold at both
-slow corners (194 ps and 2418 ps at worst). All of these come from the schematic. The
-``gate_high_margin`` row of that run was taken at 25 MHz with a 10 ns high time; it now runs at
-50 MHz, which adds the 10 ns low time.
+slow corners (194 ps and 2418 ps at worst). A 1.3 mm line segment measures 7.15 ohm and
+340 fF at tt, and the residual coupling through the shield is 1.1 % of the line capacitance.
+All of these come from the schematic.
 
 The rows that are not met or not built yet (tester procedure, model, test logic and its flow,
 the drawn core, the jitter estimate and the planted faults) are listed with their reasons in
@@ -92,5 +93,5 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 One whole-row run of the row bench at tt (both end codes, two gating periods each) took 285
 CPU-seconds, 2.4 CPU-minutes a code, measured with `/usr/bin/time` on the deck that signoff
 wrote. That is above the 2 CPU-minutes a run at which the plan moves the tester's W = 0 and
-W = 63 runs to the lumped far-tap circuit. The whole sign-off run took 22 minutes on 8 cores
-(141 CPU-minutes), most of it the 80 mismatch samples and ten whole-row runs.
+W = 63 runs to the lumped far-tap circuit. The sign-off's spec check took 21 minutes on
+8 cores (about 140 CPU-minutes), most of it the 80 mismatch samples and ten whole-row runs.

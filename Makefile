@@ -6,7 +6,7 @@ CODE   ?=
 PYTHON ?= python3
 CONFIG := signoff/auclane.toml
 
-.PHONY: setup test row startup mismatch segment taps signoff lock clean
+.PHONY: setup test row startup mismatch segment taps jitter signoff lock clean plots
 
 # ---- set-up ----------------------------------------------------------------
 setup:
@@ -30,7 +30,7 @@ row:
 	  signoff sim $(CONFIG) row --corner $(CORNER); \
 	fi
 
-startup segment taps:
+startup segment taps jitter:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 mismatch:
@@ -45,3 +45,8 @@ lock:
 
 clean:
 	rm -rf build spec
+
+# ---- plots -----------------------------------------------------------------
+# Needs the tt run folder of a whole sign-off run (make signoff).
+plots:
+	$(PYTHON) doc/plot_row.py build/signoff/auclane/spec/row/tt doc/row_tt.png 1.2

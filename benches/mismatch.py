@@ -53,6 +53,7 @@ set wr_singlescale
 set wr_vecnames
 save v(gate_in) v(gpix) v(xref.degen)
 tran 5p {stop} 0 {max_step}
+let vref = -1
 meas tran vref find v(xref.degen) at={ref_check}
 echo "iref_volts = $&vref"
 wrdata {data} v(gate_in) v(gpix)
@@ -98,12 +99,19 @@ def run(folder, name, header, netlist, fgate):
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, timeout=1800)
     text = log.read_text()
-    if result.returncode != 0 or "error" in text.lower() and "iref_volts" not in text:
-        raise WaveformError(f"ngspice failed on {name}.sp, see {log}")
-    values = [line.split("=")[1] for line in text.splitlines() if line.startswith("iref_volts")]
-    if len(values) != 1:
+    # ngspice exits 0 after most run-time errors, so its log is read too
+    failed = [line for line in text.splitlines()
+              if line.startswith("Error") or "timestep too small" in line]
+    if result.returncode != 0 or failed:
+        raise WaveformError(f"ngspice failed on {name}.sp ({failed[0] if failed else 'exit code'}), see {log}")
+    values = [line.split("=", 1)[1] for line in text.splitlines() if line.startswith("iref_volts")]
+    try:
+        volts = float(values[0]) if len(values) == 1 else -1.0
+    except ValueError:
+        volts = -1.0
+    if volts < 0:
         raise WaveformError(f"{log}: no reference reading")
-    return float(values[0]), folder / f"{name}.dat"
+    return volts, folder / f"{name}.dat"
 
 
 def main():

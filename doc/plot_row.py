@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# plot_row.py   Tap output plot from a row bench run folder
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from auclane.row_figures import steady_window  # noqa: E402
+from auclane.waveform import read_wrdata  # noqa: E402
+
+TAPS = (1, 5, 10)
+
+
+def main(folder, output, vdd):
+    folder = Path(folder)
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    for axis, (name, title) in zip(axes, (("row_w0.dat", "W = 0"), ("row_w63.dat", "W = 63"))):
+        names = ["v(gate_in)"] + [f"v(gpix{k})" for k in TAPS]
+        time, waves = read_wrdata(folder / name, names)
+        start, _ = steady_window(time, waves["v(gate_in)"], vdd)
+        shown = (time >= start) & (time <= start + 5e-9)
+        for k in TAPS:
+            axis.plot((time[shown] - start) * 1e9, waves[f"v(gpix{k})"][shown], label=f"GPIX{k}")
+        axis.set_title(title, fontsize=9)
+        axis.set_ylabel("V")
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=8)
+    axes[-1].set_xlabel("time after the GATE_IN edge (ns)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_row.py RUN_FOLDER OUTPUT.png VDD")
+    main(sys.argv[1], sys.argv[2], float(sys.argv[3]))

@@ -55,10 +55,17 @@ bench at 1.08 V the width at the 300 ps code (W = 30, 307 ps at tt in `make row 
 (sigma 9.4 %), against the limit of 25 %. Every run starts. At 50 MHz the widths hold at both
 slow corners (194 ps and 2418 ps at worst). A 1.3 mm line segment measures 7.15 ohm and
 340 fF at tt, and the residual coupling through the shield is 1.1 % of the line capacitance.
-All of these come from the schematic.
+The far-tap jitter at W = 63, an estimate from .noise of each stage at its crossing, is
+JITTER_LINE. All of these come from the schematic.
+
+The plot below shows taps 1, 5 and 10 at both end codes at tt, one period after steady state.
+It is made by `doc/plot_row.py` from the tt run folder of the same sign-off run, and the three
+taps lie on top of each other.
+
+![Tap outputs at tt](doc/row_tt.png)
 
 The rows that are not met or not built yet (tester procedure, model, test logic and its flow,
-the drawn core, the jitter estimate and the planted faults) are listed with their reasons in
+the drawn core and the planted faults) are listed with their reasons in
 `signoff/pending`, which CI prints.
 
 ## 3. Setting up and running
@@ -86,7 +93,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 | `auclane/` | measurement scripts that turn waveforms into figures |
 | `tests/` | pytest tests of the measurement scripts |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
-| `doc/` | the design review table and notes on design failures |
+| `doc/` | the datasheet, the design review table, notes on design failures, and the plot script |
 
 ## 5. Run time
 

@@ -56,7 +56,8 @@ bench at 1.08 V the width at the 300 ps code (W = 30, 307 ps at tt in `make row 
 slow corners (194 ps and 2418 ps at worst). A 1.3 mm line segment measures 7.15 ohm and
 340 fF at tt, and the residual coupling through the shield is 1.1 % of the line capacitance.
 The far-tap jitter at W = 63, an estimate from .noise of each stage at its crossing, is
-JITTER_LINE. All of these come from the schematic.
+4.3 ps rms at tt, 2.8 to 5.0 ps at four corners and 7.7 ps at ss_cold, where it misses the
+5 ps stretch goal; the delayed branch's starved cells dominate. All of these come from the schematic.
 
 The plot below shows taps 1, 5 and 10 at both end codes at tt, one period after steady state.
 It is made by `doc/plot_row.py` from the tt run folder of the same sign-off run, and the three
@@ -100,5 +101,6 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 One whole-row run of the row bench at tt (both end codes, two gating periods each) took 285
 CPU-seconds, 2.4 CPU-minutes a code, measured with `/usr/bin/time` on the deck that signoff
 wrote. That is above the 2 CPU-minutes a run at which the plan moves the tester's W = 0 and
-W = 63 runs to the lumped far-tap circuit. The sign-off's spec check took 21 minutes on
-8 cores (about 140 CPU-minutes), most of it the 80 mismatch samples and ten whole-row runs.
+W = 63 runs to the lumped far-tap circuit. The sign-off's spec check took 14 minutes on
+8 cores in the clean-clone run that made the table (21 minutes in an earlier run that shared
+the machine), most of it the 80 mismatch samples and ten whole-row runs.

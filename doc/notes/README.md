@@ -1,0 +1,7 @@
+# Design failure notes
+
+Each note records one failure met while the blocks were designed: its symptom, its cause and
+the fix. Every figure in these notes comes from an ngspice run on the schematic (kit models,
+estimated wire loads) at the corner that the note names, made either with the block's own
+development decks, which are not kept in the repository, or with the project's benches through
+`signoff sim`. None comes from the model or from an extracted layout.

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .waveform import WaveformError, crossings
+from .waveform import WaveformError, crossings, read_wrdata
 
 FULL_SWING = 0.9
 
@@ -101,8 +101,6 @@ def gate_fall_time(time, gate_in, vdd, start, stop):
 
 def code_from_file(path, vdd, taps=10):
     """Figures of one code from the row bench's wrdata file."""
-    from .waveform import read_wrdata
-
     names = ["v(gate_in)"] + [f"v(gpix{k})" for k in range(1, taps + 1)]
     time, waves = read_wrdata(path, names)
     start, stop = steady_window(time, waves["v(gate_in)"], vdd)

@@ -6,7 +6,7 @@ CODE   ?=
 PYTHON ?= python3
 CONFIG := signoff/auclane.toml
 
-.PHONY: setup test row startup mismatch segment taps jitter signoff lock clean plots
+.PHONY: setup test row startup startup_off mismatch segment taps tap_cin jitter crossings signoff lock clean plots
 
 # ---- set-up ----------------------------------------------------------------
 setup:
@@ -30,11 +30,19 @@ row:
 	  signoff sim $(CONFIG) row --corner $(CORNER); \
 	fi
 
-startup segment taps jitter:
+startup startup_off segment taps tap_cin jitter:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 mismatch:
 	signoff sim $(CONFIG) mismatch --corner tt
+
+# ---- crossings ---------------------------------------------------------------
+# Each block's shortest bench at the two crossing conditions of
+# benches/crossings.toml. Outside CI; the results are kept in doc/crossings.rst.
+CROSSING_BENCHES ?= startup startup_off taps row
+
+crossings:
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_hv,ff_hot_lv --out build/crossings
 
 # ---- sign-off --------------------------------------------------------------
 signoff:

@@ -13,6 +13,7 @@ Auclane row: whole row at the gating rate, width codes 0 and 63
 .csparam extra_code = 'code_extra'
 .csparam period  = '1 / fgate'
 .csparam vsupply = 'vdd'
+.csparam pixel_load = 'c_pixel'
 
 * ---- supply and inputs --------------------------------------------------------
 Vdd    vdd   0 {vdd}
@@ -92,6 +93,9 @@ if power_w0 le 0 | power_w63 le 0
   echo "row: no supply current measured"
   quit 1
 end
+let pixel_load_ff = pixel_load * 1e15
+echo "pixel_load_ff = $&pixel_load_ff"
+
 if power_w0 gt power_w63
   let power = power_w0
 else

@@ -2,9 +2,11 @@ startup
 * ---------------------------------------------------------------------------
 * startup.sp   Reference start-up on a 10 us supply ramp
 * ---------------------------------------------------------------------------
+.include $ROOT/cir/delay_gen.sp
+.include $ROOT/cir/row_core.sp
 
 * ---------------------------------------------------------------------------
-* Supply and code pins
+* Supply and pins
 * ---------------------------------------------------------------------------
 Vsupply  vdd   0  pwl(0 0 1u 0 11u {vdd})
 Vcode    code  0  0
@@ -14,30 +16,29 @@ Rw2      code  w2  50
 Rw3      code  w3  50
 Rw4      code  w4  50
 Rw5      code  w5  50
+Rgate    code  gate_in  50
+Rten     code  test_en  50
 
 * ---------------------------------------------------------------------------
-* Reference and its loads
+* Reference with its real loads
 * ---------------------------------------------------------------------------
-Xref   vdd  0  ibank  ifloor                                bias_ref
-Xbank  vdd  0  ibank  w0 w1 w2 w3 w4 w5  icode  ifix        code_bank
-
-* Delay generator inputs
-XLC    icode   icode   0  0  sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
-XLF    ifix    ifix    0  0  sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
-
-* Stand-in for the slew bias input diode until that block is placed here
-XLS    ifloor  ifloor  0  0  sg13_lv_nmos w=4u  l=1u       as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* The bank, slew bias, delay generator and drivers load the reference as in
+* the row. The lines are lumped, because they stay low while GATE_IN is low.
+XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out g0 d0  row_core
+XCRING ring_out 0 cparasitic c=5f
+XCG    g0 0 cparasitic c=3.4p
+XCD    d0 0 cparasitic c=3.4p
 
 .control
 option method=gear reltol=1e-4
-save v(xref.degen)
+save v(xcore.xref.degen)
 tran 1n 14u 0 2n
 
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
-* v(xref.degen) is I_ref across the rppd, 95 mV at tt, so 30 % of it is 28.5 mV.
-let vref = v(xref.degen)
+* v(xcore.xref.degen) is I_ref across the rppd, 95 mV at tt, so 30 % of it is 28.5 mV.
+let vref = v(xcore.xref.degen)
 let vfinal = vref[length(vref) - 1]
 if vfinal gt 0.0285
   echo "started = 1"

@@ -9,9 +9,19 @@
 * ---------------------------------------------------------------------------
 * The stack current is (VDD - Vsg_p - Vgs_n) / R. The PMOS has the taps'
 * channel length and runs near threshold, so the current follows the
-* receivers' threshold split and the compensation follows R_rppd x C.
+* receivers' threshold split and the compensation follows R x C.
 XMPR  P P VDD VDD sg13_lv_pmos w=100u l=0.13u ng=10 as=22p ad=19p ps=124.4u pd=103.8u     $ tap length, wide enough to sit near |Vtp|
-XR    P Q VSS rppd w=1u l=76u                                                               $ about 20 kohm, 23 uA at tt
+* The stack resistor is silicided poly, +3100 ppm/K, so the ramp follows the
+* line's aluminium over temperature. It is eight straight 180 um bars in
+* series: one 1.4 mm bar left the whole row with no operating point.
+XR1   P  R1 VSS rsil w=0.5u l=179.375u                                                      $ 8 x 2.47 kohm, about 20 kohm
+XR2   R1 R2 VSS rsil w=0.5u l=179.375u
+XR3   R2 R3 VSS rsil w=0.5u l=179.375u
+XR4   R3 R4 VSS rsil w=0.5u l=179.375u
+XR5   R4 R5 VSS rsil w=0.5u l=179.375u
+XR6   R5 R6 VSS rsil w=0.5u l=179.375u
+XR7   R6 R7 VSS rsil w=0.5u l=179.375u
+XR8   R7 Q  VSS rsil w=0.5u l=179.375u
 XMNR  Q Q VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u       $ 0.3u sets the NMOS share of the corner tracking
 
 * Half-scale copy

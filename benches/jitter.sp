@@ -83,8 +83,8 @@ XTAP   vdd 0 g10 0 tpix tap_rx wp={tap_wp10} wn={tap_wn10}
 XCPIX  tpix 0 cparasitic c=8f
 
 .control
-* four cells a branch, as in delay_gen
-set cells = 4
+* one cell a branch sets the width, as in delay_gen
+set cells = 1
 
 * switching point of the far tap's line inverter
 dc Vrxin 0.2 1.0 0.5m

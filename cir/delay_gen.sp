@@ -35,26 +35,26 @@ XPBGF  launch_fast    gate_buf       VDD            VDD  sg13_lv_pmos w=2u l=0.1
 XNAGF  launch_fast    test_en_n      launch_fast_x  VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNBGF  launch_fast_x  gate_buf       VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPALF  loop_fast      VSS            VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPBLF  loop_fast      back_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPBLF  loop_fast      ring_fast       VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNALF  loop_fast      VSS            loop_fast_x    VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNBLF  loop_fast_x    back_fast      VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNBLF  loop_fast_x    ring_fast       VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPASF  fast0          loop_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPBSF  fast0          launch_fast    VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNASF  fast0          loop_fast      start_fast_x   VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNBSF  start_fast_x   launch_fast    VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- fast branch cells -----------------------------------------------------
-XF1    VDD VSS fast0 fast1 vbp_fast IFIX delay_cell
-XF2    VDD VSS fast1 fast2 vbp_fast IFIX delay_cell
-XF3    VDD VSS fast2 fast3 vbp_fast IFIX delay_cell
-XF4    VDD VSS fast3 fast4 vbp_fast IFIX delay_cell
+* One cell sets the width. The second cell sits only in the ring's return path
+* and mirrors the delayed branch's, for equal loads and bias kicks
+XF1    VDD VSS fast0      fast1      vbp_fast IFIX delay_cell
+XFR    VDD VSS back_fast  ring_fast  vbp_fast IFIX delay_cell
 
 * ---- fast branch output ----------------------------------------------------
 * 1u/2u sense inverters keep the last cell's load near a cell input
 * Three inverters square up the slow starved edge, so GATE_E and GATE_DELAY_E
 * leave with the same edges. The NOR holds the output low in ring mode
-XPSAF  sense_fast     fast4          VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNSAF  sense_fast     fast4          VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPSAF  sense_fast     fast1          VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNSAF  sense_fast     fast1          VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPSBF  square_fast    sense_fast     VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNSBF  square_fast    sense_fast     VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPBKF  back_fast      square_fast    VDD            VDD  sg13_lv_pmos w=4u l=0.13u      as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -89,23 +89,25 @@ XPBGD  launch_delay   gate_buf       VDD            VDD  sg13_lv_pmos w=2u l=0.1
 XNAGD  launch_delay   test_en_n      launch_delay_x VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNBGD  launch_delay_x gate_buf       VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPALD  loop_delay     test_en_buf    VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPBLD  loop_delay     back_delay     VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPBLD  loop_delay     ring_back      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNALD  loop_delay     test_en_buf    loop_delay_x   VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNBLD  loop_delay_x   back_delay     VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNBLD  loop_delay_x   ring_back      VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPASD  delay0         loop_delay     VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPBSD  delay0         launch_delay   VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNASD  delay0         loop_delay     start_delay_x  VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNBSD  start_delay_x  launch_delay   VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- delay branch cells ----------------------------------------------------
-XD1    VDD VSS delay0 delay1 vbp_delay ICODE delay_cell
-XD2    VDD VSS delay1 delay2 vbp_delay ICODE delay_cell
-XD3    VDD VSS delay2 delay3 vbp_delay ICODE delay_cell
-XD4    VDD VSS delay3 delay4 vbp_delay ICODE delay_cell
+* A ring of the width cell alone reverses each stage before its output reaches
+* the rail, so the period stops following the cell's law. The return cell
+* gives every node a whole cell delay to settle, and the ring period is
+* 2 (2 t_cell + t_loop)
+XD1    VDD VSS delay0      delay1     vbp_delay ICODE delay_cell
+XDR    VDD VSS back_delay  ring_back  vbp_delay ICODE delay_cell
 
 * ---- delay branch output ---------------------------------------------------
-XPSAD  sense_delay    delay4         VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNSAD  sense_delay    delay4         VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPSAD  sense_delay    delay1         VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNSAD  sense_delay    delay1         VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPSBD  square_delay   sense_delay    VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNSBD  square_delay   sense_delay    VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPBKD  back_delay     square_delay   VDD            VDD  sg13_lv_pmos w=4u l=0.13u      as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -1,0 +1,144 @@
+Auclane delay law: short widths against the test ring's period step
+* ---------------------------------------------------------------------------
+* delay_law.sp   Delay generator widths and ring periods, one corner
+* ---------------------------------------------------------------------------
+.include $ROOT/cir/delay_gen.sp
+
+.param wcode    = 0
+.param ring     = 0
+.param code_300 = 30
+.csparam code_300_cs = 'code_300'
+.csparam vsupply     = 'vdd'
+
+* ---- supply and inputs ------------------------------------------------------
+Vdd    vdd   0 {vdd}
+Vgate  gsrc  0 pulse(0 {vdd * (1 - ring)} 2n 100p 100p 20n 40n)
+Rgate  gsrc  gate_in 50
+Vten   tsrc  0 pulse(0 {vdd * ring} 1n 100p 100p 200n 400n)
+Rten   tsrc  test_en 50
+
+* ---- width code through 50 ohm --------------------------------------------------
+Vw0  w0s 0 {vdd * (floor(wcode / 1) - 2 * floor(wcode / 2))}
+Rw0  w0s w0 50
+Vw1  w1s 0 {vdd * (floor(wcode / 2) - 2 * floor(wcode / 4))}
+Rw1  w1s w1 50
+Vw2  w2s 0 {vdd * (floor(wcode / 4) - 2 * floor(wcode / 8))}
+Rw2  w2s w2 50
+Vw3  w3s 0 {vdd * (floor(wcode / 8) - 2 * floor(wcode / 16))}
+Rw3  w3s w3 50
+Vw4  w4s 0 {vdd * (floor(wcode / 16) - 2 * floor(wcode / 32))}
+Rw4  w4s w4 50
+Vw5  w5s 0 {vdd * (floor(wcode / 32) - 2 * floor(wcode / 64))}
+Rw5  w5s w5 50
+
+* ---- bias and delay generator --------------------------------------------------
+XREF   vdd 0 ibank ifloor                                     bias_ref
+XBANK  vdd 0 ibank w0 w1 w2 w3 w4 w5 icode ifix               code_bank
+XSLEW  vdd 0 ifloor islew_g islew_gd                          slew_bias
+XDLY   vdd 0 gate_in icode ifix test_en gate_e gate_delay_e ring_out  delay_gen
+
+* ---- block-to-block wires, as in the row ------------------------------------------
+XCW1   ibank        0  cparasitic c=20f
+XCW2   ifloor       0  cparasitic c=20f
+XCW3   icode        0  cparasitic c=20f
+XCW4   ifix         0  cparasitic c=20f
+XCW5   islew_g      0  cparasitic c=20f
+XCW6   islew_gd     0  cparasitic c=20f
+XCW7   gate_e       0  cparasitic c=5f
+XCW8   gate_delay_e 0  cparasitic c=5f
+
+* ---- loads ---------------------------------------------------------------------
+* Each driver carries its whole line and ten tap inputs as one capacitor. RING_OUT
+* feeds the test controller's first flip-flop.
+.param c_row = '10 * (k_wire * (ca_tm2 * w_line * 1e6 + 2 * cf_tm2) * l_seg * 1e6 + (floor(l_seg / pitch) - 1) * c_pixel) + 10 * 12f'
+XDRVG  vdd 0 gate_e       line_g islew_g                      row_driver
+XDRVD  vdd 0 gate_delay_e line_d islew_gd                     row_driver
+XCLG   line_g   0 cparasitic c='c_row'
+XCLD   line_d   0 cparasitic c='c_row'
+XCRING ring_out 0 cparasitic c=5f
+
+.control
+save v(gate_e) v(gate_delay_e) v(ring_out)
+let half = 0.5 * vsupply
+
+* ---- width at W = 0 -------------------------------------------------------------
+tran 2p 8n 0 10p
+let t_fast = -1
+let t_delay = -1
+meas tran t_fast when v(gate_e) = $&half rise=1
+meas tran t_delay when v(gate_delay_e) = $&half rise=1
+if t_fast lt 0 | t_delay lt 0
+  echo "delay_law: no edge at W = 0"
+  quit 1
+end
+let width_short = t_delay - t_fast
+
+* ---- width at the 300 ps code -------------------------------------------------
+alterparam wcode = $&code_300_cs
+reset
+tran 2p 10n 0 10p
+let t_fast = -1
+let t_delay = -1
+meas tran t_fast when v(gate_e) = $&half rise=1
+meas tran t_delay when v(gate_delay_e) = $&half rise=1
+if t_fast lt 0 | t_delay lt 0
+  echo "delay_law: no edge at the 300 ps code"
+  quit 1
+end
+let width_code = t_delay - t_fast
+
+* ---- ring periods at W = 62 and 63 ---------------------------------------------
+* The first two periods carry the bias nodes' recovery from the ring's start, so
+* the period is taken between the third and fourth rising edges.
+alterparam ring = 1
+alterparam wcode = 62
+reset
+tran 5p 75n 0 20p
+let t_a = -1
+let t_b = -1
+meas tran t_a when v(ring_out) = $&half rise=3
+meas tran t_b when v(ring_out) = $&half rise=4
+if t_a lt 0 | t_b lt 0
+  echo "delay_law: the ring did not run at W = 62"
+  quit 1
+end
+let ring_62 = t_b - t_a
+
+alterparam wcode = 63
+reset
+tran 5p 75n 0 20p
+let t_a = -1
+let t_b = -1
+meas tran t_a when v(ring_out) = $&half rise=3
+meas tran t_b when v(ring_out) = $&half rise=4
+if t_a lt 0 | t_b lt 0
+  echo "delay_law: the ring did not run at W = 63"
+  quit 1
+end
+let ring_63 = t_b - t_a
+
+* ---- figures -----------------------------------------------------------------------
+let width_short = tran1.width_short
+let width_code = tran2.width_code
+let ring_62 = tran3.ring_62
+let ring_diff = ring_63 - ring_62
+if ring_diff le 0
+  echo "delay_law: the ring period does not grow from W = 62 to 63"
+  quit 1
+end
+let width_short_ps = width_short * 1e12
+let width_code_ps = width_code * 1e12
+let ring_w62_ns = ring_62 * 1e9
+let ring_w63_ns = ring_63 * 1e9
+let ring_diff_ps = ring_diff * 1e12
+let ratio_short = width_short / ring_diff
+let ratio_300 = width_code / ring_diff
+echo "width_short_ps = $&width_short_ps"
+echo "width_code_ps = $&width_code_ps"
+echo "ring_w62_ns = $&ring_w62_ns"
+echo "ring_w63_ns = $&ring_w63_ns"
+echo "ring_diff_ps = $&ring_diff_ps"
+echo "ratio_short = $&ratio_short"
+echo "ratio_300 = $&ratio_300"
+.endc
+.end

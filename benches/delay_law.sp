@@ -6,7 +6,7 @@ Auclane delay law: short widths against the test ring's period step
 
 .param wcode    = 0
 .param ring     = 0
-.param code_300 = 30
+.param code_300 = 17
 .csparam code_300_cs = 'code_300'
 .csparam vsupply     = 'vdd'
 
@@ -93,7 +93,7 @@ let width_code = t_delay - t_fast
 alterparam ring = 1
 alterparam wcode = 62
 reset
-tran 5p 75n 0 20p
+tran 5p 95n 0 20p
 let t_a = -1
 let t_b = -1
 meas tran t_a when v(ring_out) = $&half rise=3
@@ -106,7 +106,7 @@ let ring_62 = t_b - t_a
 
 alterparam wcode = 63
 reset
-tran 5p 75n 0 20p
+tran 5p 95n 0 20p
 let t_a = -1
 let t_b = -1
 meas tran t_a when v(ring_out) = $&half rise=3

@@ -27,7 +27,7 @@ XCNF   IFIX           VSS            cap_cmim w=20u l=20u
 XCPF   VDD            vbp_fast       cap_cmim w=20u l=20u
 
 * ---- fast branch launch ----------------------------------------------------
-* 2u NAND devices switch a cell input in about 50 ps
+* The launch edge is equal in both branches, so its slope adds no offset
 * The fast branch has the same three NANDs as the delayed one, with its ring
 * input tied low, so the launch path adds no offset to the width
 XPAGF  launch_fast    test_en_n      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u

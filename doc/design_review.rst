@@ -97,8 +97,11 @@ runs are schematic figures.
      - serious
      - Also budget the ratios of the delay differences from W = 0 and from the 300 ps code to
        I_fix over the W = 62 to 63 difference, within 5 % of typical at every corner. The first
-       delay cell misses this (up to 19 %).
-     - Not met: listed in signoff/pending with the tester rows.
+       delay cell missed this by up to 49 % at the delay generator's outputs. The redesigned
+       generator has one strong-input cell a branch and a second cell in the ring's return
+       path, and keeps both ratios within about 6 % (schematic).
+     - The delay law bench (``delay_law``) with rows ``delay_law_ratio_short`` and
+       ``delay_law_ratio_300`` at the five corners.
    * - R11
      - The tap forms G and not GD, so GATE must still be high when GATE_DELAY crosses. A
        GATE_IN pulse shorter than the widest gate plus the slowest ramp cuts the gate, and a

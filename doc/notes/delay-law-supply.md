@@ -1,0 +1,27 @@
+# Delay law ratios still move with the supply
+
+Symptom: with the strong-input cell the delay law bench (schematic) keeps ratio_short within
+-5.1 % (ss_hot) to +6.4 % (ff_cold) of tt and ratio_300 within -5.8 % to +5.2 %, outside the
+5 % budget at those two corners. At the tt process the supply alone moved ratio_short by
+-2.9 % at 1.08 V and +3.9 % at 1.32 V, and the temperature by +1.2 % at -20 C and -2.8 % at
+85 C.
+
+Cause, in part: the input device holds nstack at about VDD less its own gate-source voltage,
+while the diode of delay_gen sits at its own gate-source voltage. In weak inversion the kit's
+devices carry noticeably more current at the higher drain voltage, so the starving devices carry
+more than the diode at the low codes, and by an amount that grows with the supply. A DC sweep of
+one stage put this share of the corner spread at -2.3 % (ss_hot) and +3.1 % (ff_cold). The rest
+was not isolated.
+
+Tried without success (delay law bench at tt, ss_hot and ff_cold, development copies):
+- input devices of 32u/16u or 24u/24u: the same spread (-5.2 % to +6.6 %, -5.5 % to +8.4 %);
+- starving devices of w/l = 8 and 32: -10.0 % to +6.8 % and -6.0 % to +6.5 %;
+- wider (20.4u, 48u) or shorter (0.5u, 0.35u) starving devices: -4.9 % to +7.7 % and -3.7 % to
+  +7.6 %;
+- starving devices of 1.25u and 0.75u length: -8.1 % to +9.6 %;
+- each starving device and diode split into two stacked devices as a self-cascode: -20.4 % to
+  +4.4 %, because the stack leaves saturation at 1.08 V at IFIX.
+
+Fix: not found yet. A cascode in the starving path biased so that the diode and the starving
+device see the same drain voltage would remove the supply term, at the cost of headroom at
+1.08 V and more overdrive at the switching point.

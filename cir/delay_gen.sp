@@ -27,7 +27,6 @@ XCNF   IFIX           VSS            cap_cmim w=20u l=20u
 XCPF   VDD            vbp_fast       cap_cmim w=20u l=20u
 
 * ---- fast branch launch ----------------------------------------------------
-* The launch edge is equal in both branches, so its slope adds no offset
 * The fast branch has the same three NANDs as the delayed one, with its ring
 * input tied low, so the launch path adds no offset to the width
 XPAGF  launch_fast    test_en_n      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -35,9 +34,9 @@ XPBGF  launch_fast    gate_buf       VDD            VDD  sg13_lv_pmos w=2u l=0.1
 XNAGF  launch_fast    test_en_n      launch_fast_x  VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNBGF  launch_fast_x  gate_buf       VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPALF  loop_fast      VSS            VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPBLF  loop_fast      ring_fast       VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPBLF  loop_fast      ring_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNALF  loop_fast      VSS            loop_fast_x    VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNBLF  loop_fast_x    ring_fast       VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNBLF  loop_fast_x    ring_fast      VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPASF  fast0          loop_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPBSF  fast0          launch_fast    VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNASF  fast0          loop_fast      start_fast_x   VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -50,7 +49,7 @@ XF1    VDD VSS fast0      fast1      vbp_fast IFIX delay_cell
 XFR    VDD VSS back_fast  ring_fast  vbp_fast IFIX delay_cell
 
 * ---- fast branch output ----------------------------------------------------
-* 1u/2u sense inverters keep the last cell's load near a cell input
+* 2u/1u sense inverters load the cell output lightly
 * Three inverters square up the slow starved edge, so GATE_E and GATE_DELAY_E
 * leave with the same edges. The NOR holds the output low in ring mode
 XPSAF  sense_fast     fast1          VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -75,6 +74,7 @@ XCWFSE sense_fast     VSS            cparasitic c=2f
 XCWFSQ square_fast    VSS            cparasitic c=2f
 XCWFBA back_fast      VSS            cparasitic c=2f
 XCWFR  ring_dummy     VSS            cparasitic c=5f
+XCWFRB ring_fast      VSS            cparasitic c=2f
 
 * ---- delay branch bias -----------------------------------------------------
 XNDD   ICODE          ICODE          VSS            VSS  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
@@ -126,5 +126,6 @@ XCWDST delay0         VSS            cparasitic c=2f
 XCWDSE sense_delay    VSS            cparasitic c=2f
 XCWDSQ square_delay   VSS            cparasitic c=2f
 XCWDBA back_delay     VSS            cparasitic c=2f
+XCWDRB ring_back      VSS            cparasitic c=2f
 
 .ends delay_gen

@@ -26,5 +26,6 @@ overdrive of about 0.3 V at IFIX, a large share of the swing at 1.08 V.
 
 Fix: one cell a branch with 24u/12u input devices, whose gates are most of the stage load. For a
 given delay the overdrive falls with the number of stages, so two stages with large inputs keep
-it small. The bench then gave ratio_short within -5.1 % to +6.4 % of tt and ratio_300 within
--5.8 % to +5.2 % (ss_hot and ff_cold at the ends), see the note on the supply dependence.
+it small. The bench (`signoff sim`, schematic, five corners) then gave ratio_short within
+-4.7 % to +6.5 % of tt and ratio_300 within -6.1 % to +6.5 %, with ss_hot and ff_cold at the
+ends. The note on the supply dependence covers the rest.

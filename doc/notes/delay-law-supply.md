@@ -1,10 +1,10 @@
 # Delay law ratios still move with the supply
 
-Symptom: with the strong-input cell the delay law bench (schematic) keeps ratio_short within
--5.1 % (ss_hot) to +6.4 % (ff_cold) of tt and ratio_300 within -5.8 % to +5.2 %, outside the
-5 % budget at those two corners. At the tt process the supply alone moved ratio_short by
--2.9 % at 1.08 V and +3.9 % at 1.32 V, and the temperature by +1.2 % at -20 C and -2.8 % at
-85 C.
+Symptom: with the strong-input cell the delay law bench (`signoff sim`, schematic) keeps
+ratio_short within -4.7 % (ss_hot) to +6.5 % (ff_cold) of tt and ratio_300 within -6.1 %
+(ss_hot) to +6.5 % (ff_cold), outside the 5 % budget at those two corners. At the tt process
+the supply alone moved ratio_short by -2.9 % at 1.08 V and +3.9 % at 1.32 V, and the
+temperature by +1.2 % at -20 C and -2.8 % at 85 C (development copy of the same bench).
 
 Cause, in part: the input device holds nstack at about VDD less its own gate-source voltage,
 while the diode of delay_gen sits at its own gate-source voltage. In weak inversion the kit's
@@ -13,12 +13,15 @@ more than the diode at the low codes, and by an amount that grows with the suppl
 one stage put this share of the corner spread at -2.3 % (ss_hot) and +3.1 % (ff_cold). The rest
 was not isolated.
 
-Tried without success (delay law bench at tt, ss_hot and ff_cold, development copies):
+Tried without success (delay law bench at tt, ss_hot and ff_cold, development copies, ratio_short
+at ss_hot and ff_cold against tt):
 - input devices of 32u/16u or 24u/24u: the same spread (-5.2 % to +6.6 %, -5.5 % to +8.4 %);
-- starving devices of w/l = 8 and 32: -10.0 % to +6.8 % and -6.0 % to +6.5 %;
+- narrower starving devices, w/l of 8 (NMOS) and 32 (PMOS), then 11 and 45: -10.0 % to +6.8 %
+  and -6.0 % to +6.5 %;
 - wider (20.4u, 48u) or shorter (0.5u, 0.35u) starving devices: -4.9 % to +7.7 % and -3.7 % to
   +7.6 %;
 - starving devices of 1.25u and 0.75u length: -8.1 % to +9.6 %;
+- NMOS input devices of 6u with 24u PMOS: -8.4 % to +6.0 %;
 - each starving device and diode split into two stacked devices as a self-cascode: -20.4 % to
   +4.4 %, because the stack leaves saturation at 1.08 V at IFIX.
 

@@ -28,7 +28,9 @@ XCPF   VDD            vbp_fast       cap_cmim w=20u l=20u
 
 * ---- fast branch launch ----------------------------------------------------
 * The fast branch has the same three NANDs as the delayed one, with its ring
-* input tied low, so the launch path adds no offset to the width
+* input tied low, so the launch path adds no offset to the width. The start
+* NANDs are 8u because a slow edge into the cell's large input devices moved
+* the delay law with the supply
 XPAGF  launch_fast    test_en_n      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPBGF  launch_fast    gate_buf       VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNAGF  launch_fast    test_en_n      launch_fast_x  VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -37,10 +39,10 @@ XPALF  loop_fast      VSS            VDD            VDD  sg13_lv_pmos w=2u l=0.1
 XPBLF  loop_fast      ring_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNALF  loop_fast      VSS            loop_fast_x    VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNBLF  loop_fast_x    ring_fast      VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPASF  fast0          loop_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPBSF  fast0          launch_fast    VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNASF  fast0          loop_fast      start_fast_x   VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNBSF  start_fast_x   launch_fast    VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPASF  fast0          loop_fast      VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XPBSF  fast0          launch_fast    VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XNASF  fast0          loop_fast      start_fast_x   VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XNBSF  start_fast_x   launch_fast    VSS            VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
 
 * ---- fast branch cells -----------------------------------------------------
 * One cell sets the width. The second cell sits only in the ring's return path
@@ -92,10 +94,10 @@ XPALD  loop_delay     test_en_buf    VDD            VDD  sg13_lv_pmos w=2u l=0.1
 XPBLD  loop_delay     ring_back      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNALD  loop_delay     test_en_buf    loop_delay_x   VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNBLD  loop_delay_x   ring_back      VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPASD  delay0         loop_delay     VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPBSD  delay0         launch_delay   VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNASD  delay0         loop_delay     start_delay_x  VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNBSD  start_delay_x  launch_delay   VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPASD  delay0         loop_delay     VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XPBSD  delay0         launch_delay   VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XNASD  delay0         loop_delay     start_delay_x  VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XNBSD  start_delay_x  launch_delay   VSS            VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
 
 * ---- delay branch cells ----------------------------------------------------
 * A ring of the width cell alone reverses each stage before its output reaches

@@ -99,8 +99,8 @@ runs are schematic figures.
        I_fix over the W = 62 to 63 difference, within 5 % of typical at every corner. The first
        delay cell missed this by up to 49 % at the delay generator's outputs. The redesigned
        generator has one strong-input cell a branch and a second cell in the ring's return
-       path, and keeps both ratios within -6.1 % to +6.5 % (schematic), still outside the
-       5 % budget at ss_hot and ff_cold.
+       path, and keeps both ratios within -3.6 % to +5.9 % of typical (schematic), still
+       outside the 5 % budget at ff_cold.
      - The delay law bench (``delay_law``) with rows ``delay_law_ratio_short`` and
        ``delay_law_ratio_300`` at the five corners.
    * - R11

@@ -28,4 +28,5 @@ Fix: one cell a branch with 24u/12u input devices, whose gates are most of the s
 given delay the overdrive falls with the number of stages, so two stages with large inputs keep
 it small. The bench (`signoff sim`, schematic, five corners) then gave ratio_short within
 -4.7 % to +6.5 % of tt and ratio_300 within -6.1 % to +6.5 %, with ss_hot and ff_cold at the
-ends. The note on the supply dependence covers the rest.
+ends. Sharper start NANDs then brought the worst to +5.9 % (ff_cold), see the note on the
+supply dependence.

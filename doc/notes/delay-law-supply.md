@@ -1,8 +1,8 @@
 # Delay law ratios still move with the supply
 
-Symptom: with the strong-input cell the delay law bench (`signoff sim`, schematic) keeps
-ratio_short within -4.7 % (ss_hot) to +6.5 % (ff_cold) of tt and ratio_300 within -6.1 %
-(ss_hot) to +6.5 % (ff_cold), outside the 5 % budget at those two corners. At the tt process
+Symptom: with the strong-input cell and 2u start NANDs the delay law bench (`signoff sim`,
+schematic) kept ratio_short within -4.7 % (ss_hot) to +6.5 % (ff_cold) of tt and ratio_300
+within -6.1 % (ss_hot) to +6.5 % (ff_cold), outside the 5 % budget at those two corners. At the tt process
 the supply alone moved ratio_short by -2.9 % at 1.08 V and +3.9 % at 1.32 V, and the
 temperature by +1.2 % at -20 C and -2.8 % at 85 C (development copy of the same bench).
 
@@ -25,6 +25,10 @@ at ss_hot and ff_cold against tt):
 - each starving device and diode split into two stacked devices as a self-cascode: -20.4 % to
   +4.4 %, because the stack leaves saturation at 1.08 V at IFIX.
 
-Fix: not found yet. A cascode in the starving path biased so that the diode and the starving
-device see the same drain voltage would remove the supply term, at the cost of headroom at
-1.08 V and more overdrive at the switching point.
+Fix, in part: the start NANDs that launch the edge into the width cell were 2u devices driving
+36 um of input gate. At 8u the launch edge is sharp, and the bench (`signoff sim`, schematic)
+gives ratio_short at +4.0 % (ss_cold), -1.1 % (ss_hot), +5.7 % (ff_cold) and +0.8 % (ff_hot) of
+tt, and ratio_300 at +2.9 %, -3.6 %, +5.9 % and +0.7 %. 16u start NANDs gave the same spread.
+ff_cold still misses the 5 % budget. A cascode in the starving path biased so that the diode
+and the starving device see the same drain voltage might remove the remaining supply term, at
+the cost of headroom at 1.08 V and more overdrive at the switching point. It was not tried.

@@ -27,34 +27,35 @@ XCNF   IFIX           VSS            cap_cmim w=20u l=20u
 XCPF   VDD            vbp_fast       cap_cmim w=20u l=20u
 
 * ---- fast branch launch ----------------------------------------------------
-* 2u NAND devices switch a cell input in about 50 ps
 * The fast branch has the same three NANDs as the delayed one, with its ring
-* input tied low, so the launch path adds no offset to the width
+* input tied low, so the launch path adds no offset to the width. The start
+* NANDs are 8u because a slow edge into the cell's large input devices moved
+* the delay law with the supply
 XPAGF  launch_fast    test_en_n      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPBGF  launch_fast    gate_buf       VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNAGF  launch_fast    test_en_n      launch_fast_x  VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNBGF  launch_fast_x  gate_buf       VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPALF  loop_fast      VSS            VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPBLF  loop_fast      back_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPBLF  loop_fast      ring_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNALF  loop_fast      VSS            loop_fast_x    VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNBLF  loop_fast_x    back_fast      VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPASF  fast0          loop_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPBSF  fast0          launch_fast    VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNASF  fast0          loop_fast      start_fast_x   VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNBSF  start_fast_x   launch_fast    VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNBLF  loop_fast_x    ring_fast      VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPASF  fast0          loop_fast      VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XPBSF  fast0          launch_fast    VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XNASF  fast0          loop_fast      start_fast_x   VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XNBSF  start_fast_x   launch_fast    VSS            VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
 
 * ---- fast branch cells -----------------------------------------------------
-XF1    VDD VSS fast0 fast1 vbp_fast IFIX delay_cell
-XF2    VDD VSS fast1 fast2 vbp_fast IFIX delay_cell
-XF3    VDD VSS fast2 fast3 vbp_fast IFIX delay_cell
-XF4    VDD VSS fast3 fast4 vbp_fast IFIX delay_cell
+* One cell sets the width. The second cell sits only in the ring's return path
+* and mirrors the delayed branch's, for equal loads and bias kicks
+XF1    VDD VSS fast0      fast1      vbp_fast IFIX delay_cell
+XFR    VDD VSS back_fast  ring_fast  vbp_fast IFIX delay_cell
 
 * ---- fast branch output ----------------------------------------------------
-* 1u/2u sense inverters keep the last cell's load near a cell input
+* 2u/1u sense inverters load the cell output lightly
 * Three inverters square up the slow starved edge, so GATE_E and GATE_DELAY_E
 * leave with the same edges. The NOR holds the output low in ring mode
-XPSAF  sense_fast     fast4          VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNSAF  sense_fast     fast4          VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPSAF  sense_fast     fast1          VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNSAF  sense_fast     fast1          VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPSBF  square_fast    sense_fast     VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNSBF  square_fast    sense_fast     VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPBKF  back_fast      square_fast    VDD            VDD  sg13_lv_pmos w=4u l=0.13u      as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -75,6 +76,7 @@ XCWFSE sense_fast     VSS            cparasitic c=2f
 XCWFSQ square_fast    VSS            cparasitic c=2f
 XCWFBA back_fast      VSS            cparasitic c=2f
 XCWFR  ring_dummy     VSS            cparasitic c=5f
+XCWFRB ring_fast      VSS            cparasitic c=2f
 
 * ---- delay branch bias -----------------------------------------------------
 XNDD   ICODE          ICODE          VSS            VSS  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
@@ -89,23 +91,25 @@ XPBGD  launch_delay   gate_buf       VDD            VDD  sg13_lv_pmos w=2u l=0.1
 XNAGD  launch_delay   test_en_n      launch_delay_x VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNBGD  launch_delay_x gate_buf       VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPALD  loop_delay     test_en_buf    VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPBLD  loop_delay     back_delay     VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPBLD  loop_delay     ring_back      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNALD  loop_delay     test_en_buf    loop_delay_x   VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNBLD  loop_delay_x   back_delay     VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPASD  delay0         loop_delay     VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPBSD  delay0         launch_delay   VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNASD  delay0         loop_delay     start_delay_x  VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNBSD  start_delay_x  launch_delay   VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNBLD  loop_delay_x   ring_back      VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPASD  delay0         loop_delay     VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XPBSD  delay0         launch_delay   VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XNASD  delay0         loop_delay     start_delay_x  VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XNBSD  start_delay_x  launch_delay   VSS            VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
 
 * ---- delay branch cells ----------------------------------------------------
-XD1    VDD VSS delay0 delay1 vbp_delay ICODE delay_cell
-XD2    VDD VSS delay1 delay2 vbp_delay ICODE delay_cell
-XD3    VDD VSS delay2 delay3 vbp_delay ICODE delay_cell
-XD4    VDD VSS delay3 delay4 vbp_delay ICODE delay_cell
+* A ring of the width cell alone reverses each stage before its output reaches
+* the rail, so the period stops following the cell's law. The return cell
+* gives every node a whole cell delay to settle, and the ring period is
+* 2 (2 t_cell + t_loop)
+XD1    VDD VSS delay0      delay1     vbp_delay ICODE delay_cell
+XDR    VDD VSS back_delay  ring_back  vbp_delay ICODE delay_cell
 
 * ---- delay branch output ---------------------------------------------------
-XPSAD  sense_delay    delay4         VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNSAD  sense_delay    delay4         VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPSAD  sense_delay    delay1         VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNSAD  sense_delay    delay1         VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPSBD  square_delay   sense_delay    VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNSBD  square_delay   sense_delay    VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPBKD  back_delay     square_delay   VDD            VDD  sg13_lv_pmos w=4u l=0.13u      as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -124,5 +128,6 @@ XCWDST delay0         VSS            cparasitic c=2f
 XCWDSE sense_delay    VSS            cparasitic c=2f
 XCWDSQ square_delay   VSS            cparasitic c=2f
 XCWDBA back_delay     VSS            cparasitic c=2f
+XCWDRB ring_back      VSS            cparasitic c=2f
 
 .ends delay_gen

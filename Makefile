@@ -6,7 +6,7 @@ CODE   ?=
 PYTHON ?= python3
 CONFIG := signoff/auclane.toml
 
-.PHONY: setup test row startup startup_off mismatch segment taps tap_cin jitter crossings signoff lock clean plots
+.PHONY: setup test row startup startup_off mismatch segment taps tap_cin delay_law jitter crossings signoff lock clean plots
 
 # ---- set-up ----------------------------------------------------------------
 setup:
@@ -30,7 +30,7 @@ row:
 	  signoff sim $(CONFIG) row --corner $(CORNER); \
 	fi
 
-startup startup_off segment taps tap_cin jitter:
+startup startup_off segment taps tap_cin delay_law jitter:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 mismatch:
@@ -39,7 +39,7 @@ mismatch:
 # ---- crossings ---------------------------------------------------------------
 # Each block's shortest bench at the two crossing conditions of
 # benches/crossings.toml. Outside CI; the results are kept in doc/crossings.rst.
-CROSSING_BENCHES ?= startup startup_off taps row
+CROSSING_BENCHES ?= startup startup_off delay_law taps row
 
 crossings:
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_hv,ff_hot_lv --out build/crossings

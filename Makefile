@@ -46,6 +46,12 @@ lock:
 clean:
 	rm -rf build spec
 
+# ---- layout ----------------------------------------------------------------
+# Needs PYTHON_EXE, a Python with the klayout module.
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/core.py
+
 # ---- plots -----------------------------------------------------------------
 # Needs the tt run folder of a whole sign-off run (make signoff).
 plots:

@@ -32,12 +32,4 @@ XS3    gate_p  kick    gate_n  VSS  sg13_lv_nmos w=1u   l=0.5u   as=0.34p ad=0.3
 XM5    IBANK   gate_n  VSS     VSS  sg13_lv_nmos w=8u  l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   $ equal to XM1, sinks 10 uA
 XM6    IFLOOR  gate_p  VDD     VDD  sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ equal to XM3, sources 10 uA
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-XCW1   gate_n  VSS  cparasitic c=3f
-XCW2   gate_p  VDD  cparasitic c=3f
-XCW3   degen   VSS  cparasitic c=2f
-XCW4   kick    VSS  cparasitic c=1f
-
 .ends bias_ref

@@ -40,11 +40,4 @@ XKS    ICODE       VSS    drain_base  VDD  sg13_lv_pmos w=8u    l=0.13u ng=8    
 XF     drain_fix   IBANK  VDD         VDD  sg13_lv_pmos w=89u   l=3u    ng=89   as=17.06p  ad=17.06p  ps=124.12u  pd=124.12u  $ 89 units, 1.25 times ICODE at W = 0
 XFS    IFIX        VSS    drain_fix   VDD  sg13_lv_pmos w=89u   l=0.13u ng=89   as=17.06p  ad=17.06p  ps=124.12u  pd=124.12u  $ matches the code switches
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-XCW1   IBANK   VDD  cparasitic c=20f
-XCW2   ICODE   VSS  cparasitic c=5f
-XCW3   IFIX    VSS  cparasitic c=5f
-
 .ends code_bank

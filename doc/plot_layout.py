@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
                     / "tech" / "sg13g2.lyp")
-WIDTH = 900
+LONGEST = 900
 
 
 def render(gds, png):
@@ -22,8 +22,9 @@ def render(gds, png):
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
     box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
-    height = max(200, int(WIDTH * box.height() / box.width()))
-    view.save_image_with_options(str(png), WIDTH, height, 0, 1, 0, box, False)
+    scale = LONGEST / max(box.width(), box.height())
+    width, height = int(box.width() * scale), int(box.height() * scale)
+    view.save_image_with_options(str(png), width, height, 0, 1, 0, box, False)
     print(f"{png}: {png.stat().st_size // 1024} kB")
 
 

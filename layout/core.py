@@ -71,7 +71,6 @@ class Block:
         self.pcells = {}
         self.y = 0.0
         self.channels = []
-        self.outline = []
         self.spine_ports = {}
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -129,9 +128,9 @@ class Block:
 # that go down to the source and drain channel, those that go up to the gate
 # channel, and its right and top edges.
 class Unit:
-    def __init__(self, draw, height):
+    def __init__(self, draw, nets):
         self.draw = draw
-        self.height = height
+        self.nets = nets
 
 
 def mos(kind, w, l, ng, drain, gate, source):
@@ -150,7 +149,7 @@ def mos(kind, w, l, ng, drain, gate, source):
         bar_bottom = activ.top + ENDCAP
         bar_top = bar_bottom + POLY_BAR
         centres = [(f.left + f.right) / 2 for f in fingers]
-        block.rect("poly", min(fingers[0].left, centres[0] - 0.15), activ.top,
+        block.rect("poly", min(fingers[0].left, centres[0] - 0.15), bar_bottom,
                    max(fingers[-1].right, centres[-1] + 0.15), bar_top)
         contact_y = (bar_bottom + bar_top) / 2
         for cx in centres:
@@ -160,7 +159,7 @@ def mos(kind, w, l, ng, drain, gate, source):
         up = [(middle, contact_y + 0.08, gate)]
         return down, up, activ.right, bar_top
 
-    return Unit(draw, w / ng)
+    return Unit(draw, {drain, source})
 
 
 def dummy(kind, w, l, ng=1):
@@ -179,7 +178,7 @@ def poly_resistor(w, l, end_a, end_b):
         outline = cell.dbbox().transformed(trans)
         return down, [], outline.right, outline.top
 
-    return Unit(draw, w)
+    return Unit(draw, {end_a, end_b})
 
 
 # ---------------------------------------------------------------------------
@@ -187,7 +186,13 @@ def poly_resistor(w, l, end_a, end_b):
 # ---------------------------------------------------------------------------
 def place_row(block, kind, units, x0=0.0):
     rail = "VSS" if kind == "n" else "VDD"
-    base = block.y
+
+    # channel depth first, so that the tap bar sits at the row's lower edge
+    nets = sorted({net for unit in units for net in unit.nets})
+    tap_bottom = block.y
+    tap_top = tap_bottom + 0.44
+    tracks = {net: tap_top + TAP_GAP + k * TRACK_PITCH for k, net in enumerate(reversed(nets))}
+    base = max(tracks.values(), default=tap_top) + CHANNEL_GAP
 
     # units, Activ bottoms aligned
     x = x0
@@ -203,19 +208,14 @@ def place_row(block, kind, units, x0=0.0):
     left = x0
 
     # source and drain channel
-    nets = sorted({net for _, _, net in downs})
-    tracks = {net: base - CHANNEL_GAP - k * TRACK_PITCH for k, net in enumerate(nets)}
     channel = {}
     for sx, sy, net in downs:
         block.rect("metal1", sx - 0.08, tracks[net], sx + 0.08, sy)
         block.via1(sx, tracks[net])
         channel.setdefault(net, []).append(sx)
     block.channels += [(net, tracks[net], xs) for net, xs in channel.items()]
-    lowest = min(tracks.values(), default=base)
 
-    # tap bar under the channel
-    tap_top = lowest - TAP_GAP
-    tap_bottom = tap_top - 0.44
+    # tap bar at the bottom
     tap_y = (tap_top + tap_bottom) / 2
     draw_tap(block, kind, left, tap_bottom, right, tap_top)
     block.via1(left + 0.3, tap_y)
@@ -233,13 +233,13 @@ def place_row(block, kind, units, x0=0.0):
     block.channels += [(net, tracks[net], xs) for net, xs in channel.items()]
     highest = max(tracks.values(), default=top)
 
-    # one implant and one well over the whole row, to avoid slivers between units
+    # one implant and one well over the whole row, to avoid slivers between
+    # units; the well reaches the next row's, so that a stack of rows shares it
     if kind == "p":
         block.rect("psd", left - 0.3, base - 0.3, right + 0.3, top)
-        block.rect("nwell", left - 0.6, tap_bottom - 0.6, right + 0.6, top + 0.1)
-    block.outline.append(db.DBox(left - 0.6, tap_bottom - 0.6, right + 0.6, highest + 0.3))
-    block.y = highest + ROW_GAP + (base - tap_bottom)
-    return base
+        block.rect("nwell", left - 0.6, tap_bottom - 0.6, right + 0.6, highest + ROW_GAP - 0.6)
+    block.y = highest + ROW_GAP
+    return left, tap_bottom, right, highest
 
 
 def draw_tap(block, kind, x0, y0, x1, y1):
@@ -263,8 +263,7 @@ def finish(block):
     for net in sorted(entries, key=lambda n: -len(entries[n])):
         pieces = entries[net]
         if len(pieces) == 1 and net not in block.ports:
-            y, xs = pieces[0]
-            block.rect("metal2", min(xs) - 0.15, y - TRACK_WIDTH / 2, max(xs) + 0.15, y + TRACK_WIDTH / 2)
+            track(block, *pieces[0])
             continue
         low = min(y for y, _ in pieces) - 0.3
         high = max(y for y, _ in pieces) + 0.3
@@ -275,8 +274,7 @@ def finish(block):
         taken.setdefault(slot, []).append((low, high))
         block.rect("metal3", sx - SPINE_WIDTH / 2, low, sx + SPINE_WIDTH / 2, high)
         for y, xs in pieces:
-            block.rect("metal2", min(xs + [sx]) - 0.15, y - TRACK_WIDTH / 2,
-                       max(xs + [sx]) + 0.15, y + TRACK_WIDTH / 2)
+            track(block, y, xs + [sx])
             block.via2(sx, y)
         if net in block.ports:
             block.rect("m3pin", sx - SPINE_WIDTH / 2, low, sx + SPINE_WIDTH / 2, high)
@@ -293,6 +291,14 @@ def finish(block):
     block.layout.write(str(path))
     box = block.top.dbbox()
     print(f"{block.name}: {box.width():.1f} x {box.height():.1f} um -> {path}")
+
+
+def track(block, y, xs):
+    # at least 0.6 um long, for the Metal2 minimum area
+    left, right = min(xs) - 0.15, max(xs) + 0.15
+    middle = (left + right) / 2
+    left, right = min(left, middle - 0.3), max(right, middle + 0.3)
+    block.rect("metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
 
 
 def free_slot(taken, wanted, low, high):
@@ -343,7 +349,107 @@ def bias_ref():
     finish(block)
 
 
+# ---------------------------------------------------------------------------
+# code_bank
+# ---------------------------------------------------------------------------
+# Every mirror unit is one w=1u l=3u finger, placed in one common-centroid
+# array with a ring of dummies. The series switches have one 1u finger per
+# unit and form their own rows below.
+BANK_W, BANK_L     = 1.0, 3.0      # mirror unit
+SWITCH_W, SWITCH_L = 1.0, 0.13     # switch finger
+BANK_COLUMNS       = 11
+
+# group     units  drain        switch  gate  output
+BANK_UNITS = {
+    "XD":  (5,     "IBANK",      None,   None, None),
+    "XU0": (1,     "drain0",     "XW0",  "W0", "ICODE"),
+    "XU1": (2,     "drain1",     "XW1",  "W1", "ICODE"),
+    "XU2": (4,     "drain2",     "XW2",  "W2", "ICODE"),
+    "XU3": (8,     "drain3",     "XW3",  "W3", "ICODE"),
+    "XU4": (16,    "drain4",     "XW4",  "W4", "ICODE"),
+    "XU5": (32,    "drain5",     "XW5",  "W5", "ICODE"),
+    "XK":  (8,     "drain_base", "XKS",  "VSS", "ICODE"),
+    "XF":  (89,    "drain_fix",  "XFS",  "VSS", "IFIX"),
+}
+
+# switch rows, left to right
+SWITCH_ROWS = (("XFS", "XW0", "XW1", "XW2"), ("XW5", "XW4", "XW3", "XKS"))
+
+
+def centroid_array(groups, rows, columns):
+    """Map every grid cell to a group so that each group's centroid is the
+    grid's centre: odd groups take the centre cell or a pair of mirrored
+    triangles, and all other cells are dealt out in point-symmetric pairs."""
+    if rows % 2 == 0 or columns % 2 == 0 or rows * columns != sum(groups.values()):
+        raise SystemExit("centroid_array: needs an odd grid exactly as large as the units")
+    half_x, half_y = columns // 2, rows // 2
+    owner = {}
+    need = dict(groups)
+
+    odd = sorted((name for name, count in groups.items() if count % 2), key=groups.get)
+    owner[(0, 0)] = odd[0]
+    need[odd[0]] -= 1
+    for scale, (first, second) in enumerate(zip(odd[1::2], odd[2::2]), start=1):
+        triangle = [(2 * scale, 0), (-scale, scale), (-scale, -scale)]
+        for dx, dy in triangle:
+            owner[(dx, dy)] = first
+            owner[(-dx, -dy)] = second
+        need[first] -= 3
+        need[second] -= 3
+    if len(odd) % 2 == 0:
+        raise SystemExit("centroid_array: an even number of odd groups has no centre")
+
+    pairs = sorted({tuple(sorted([(dx, dy), (-dx, -dy)]))
+                    for dx in range(-half_x, half_x + 1) for dy in range(-half_y, half_y + 1)
+                    if (dx, dy) not in owner},
+                   key=lambda pair: (abs(pair[0][0]) + abs(pair[0][1]), pair))
+    total = len(pairs)
+    dealt = {name: 0 for name in need}
+    for index, pair in enumerate(pairs):
+        name = max(need, key=lambda n: need[n] / 2 * (index + 1) / total - dealt[n])
+        dealt[name] += 1
+        for cell in pair:
+            owner[cell] = name
+    for name in need:
+        if dealt[name] * 2 != need[name]:
+            raise SystemExit(f"centroid_array: {name} dealt {dealt[name] * 2} of {need[name]}")
+    return [[owner[(column - half_x, row - half_y)] for column in range(columns)]
+            for row in range(rows)]
+
+
+def code_bank():
+    block = Block("code_bank", ["VDD", "VSS", "IBANK", "W0", "W1", "W2", "W3", "W4", "W5",
+                                "ICODE", "IFIX"])
+
+    # switch rows
+    for names in SWITCH_ROWS:
+        units = []
+        for name in names:
+            group = next(g for g, entry in BANK_UNITS.items() if entry[2] == name)
+            count, drain, _, gate, output = BANK_UNITS[group]
+            units.append(mos("p", SWITCH_W * count, SWITCH_L, count, output, gate, drain))
+        place_row(block, "p", units)
+
+    # mirror array inside its dummy ring
+    counts = {group: entry[0] for group, entry in BANK_UNITS.items()}
+    rows = sum(counts.values()) // BANK_COLUMNS
+    grid = centroid_array(counts, rows, BANK_COLUMNS)
+    ring = [dummy("p", BANK_W, BANK_L) for _ in range(BANK_COLUMNS + 2)]
+    place_row(block, "p", ring)
+    for line in grid:
+        units = [dummy("p", BANK_W, BANK_L)]
+        for group in line:
+            drain = BANK_UNITS[group][1]
+            units.append(mos("p", BANK_W, BANK_L, 1, drain, "IBANK", "VDD"))
+        units.append(dummy("p", BANK_W, BANK_L))
+        place_row(block, "p", units)
+    place_row(block, "p", ring)
+    finish(block)
+    for line in reversed(grid):
+        print("  " + " ".join(f"{group:>3}" for group in line))
+
+
 if __name__ == "__main__":
-    wanted = sys.argv[1:] or ["bias_ref"]
+    wanted = sys.argv[1:] or ["bias_ref", "code_bank"]
     for name in wanted:
         globals()[name]()

@@ -17,13 +17,11 @@ XMNI1  mid            IN             nstack1        VSS  sg13_lv_nmos w=2u l=0.1
 XMNS1  nstack1        VBN            VSS            VSS  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
 * Wire estimate only. The next stage's gates are the whole load, because an
 * added capacitor made the law bow more
-XCW1   mid            VSS            cparasitic c=2f
 
 * ---- second stage ----------------------------------------------------------
 XMPS2  pstack2        VBP            VDD            VDD  sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XMPI2  OUT            mid            pstack2        VDD  sg13_lv_pmos w=4u l=0.13u      as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNI2  OUT            mid            nstack2        VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNS2  nstack2        VBN            VSS            VSS  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-XCW2   OUT            VSS            cparasitic c=2f
 
 .ends delay_cell

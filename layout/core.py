@@ -33,6 +33,13 @@ LAYERS = {
     "via2":    (29, 0),
     "metal3":  (30, 0),
     "m3pin":   (30, 2),
+    "via3":    (49, 0),
+    "metal4":  (50, 0),
+    "m4pin":   (50, 2),
+    "via4":    (66, 0),
+    "metal5":  (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
     "bound":   (189, 0),
 }
 
@@ -51,6 +58,9 @@ CONT         = 0.16
 CONT_PITCH   = 0.36
 POLY_BAR     = 0.30    # poly strip that ties a unit's fingers above Activ
 ENDCAP       = 0.18    # the PCell's gate extension past Activ
+TIE_WIDTH    = 0.50
+TIE_HEIGHT   = 1.00
+TIE_EVERY    = 4       # units between ties in a tied row
 
 
 def snap(value):
@@ -61,17 +71,21 @@ def snap(value):
 # Block drawing
 # ---------------------------------------------------------------------------
 class Block:
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, parent=None):
         self.name = name
         self.ports = ports
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        if parent is None:
+            self.layout = db.Layout()
+            self.layout.dbu = 0.001
+            self.pcells = {}
+        else:
+            self.layout = parent.layout
+            self.pcells = parent.pcells
         self.top = self.layout.create_cell(name)
         self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
-        self.pcells = {}
         self.y = 0.0
         self.channels = []
-        self.spine_ports = {}
+        self.obstacles = []
 
     def rect(self, layer, x0, y0, x1, y1):
         box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
@@ -91,19 +105,30 @@ class Block:
         region.merge()
         return [p.bbox().to_dtype(self.layout.dbu).transformed(trans) for p in region.each()]
 
-    def via1(self, x, y):
+    def via(self, cut, below, above, x, y, pad=VIA_PAD):
         half = VIA / 2
-        pad = VIA_PAD / 2
-        self.rect("via1", x - half, y - half, x + half, y + half)
-        self.rect("metal1", x - pad, y - pad, x + pad, y + pad)
-        self.rect("metal2", x - pad, y - pad, x + pad, y + pad)
+        pad = pad / 2
+        self.rect(cut, x - half, y - half, x + half, y + half)
+        self.rect(below, x - pad, y - pad, x + pad, y + pad)
+        self.rect(above, x - pad, y - pad, x + pad, y + pad)
+
+    def via1(self, x, y):
+        self.via("via1", "metal1", "metal2", x, y)
 
     def via2(self, x, y):
-        half = VIA / 2
-        pad = VIA_PAD / 2
-        self.rect("via2", x - half, y - half, x + half, y + half)
-        self.rect("metal2", x - pad, y - pad, x + pad, y + pad)
-        self.rect("metal3", x - pad, y - pad, x + pad, y + pad)
+        self.via("via2", "metal2", "metal3", x, y)
+
+    def label(self, layer, net, x0, y0, x1, y1):
+        self.rect(layer, x0, y0, x1, y1)
+        text = db.DText(net, db.DTrans(snap((x0 + x1) / 2), snap((y0 + y1) / 2)))
+        self.top.shapes(self.layers[layer]).insert(text)
+
+    def write(self):
+        OUTPUT.mkdir(parents=True, exist_ok=True)
+        path = OUTPUT / f"{self.name}.gds"
+        self.layout.write(str(path), db.SaveLayoutOptions())
+        box = self.top.dbbox()
+        print(f"{self.name}: {box.width():.1f} x {box.height():.1f} um -> {path}")
 
     def contacts(self, x0, y0, x1, y1):
         # centred single-row or single-column contact chain inside a box
@@ -128,9 +153,41 @@ class Block:
 # that go down to the source and drain channel, those that go up to the gate
 # channel, and its right and top edges.
 class Unit:
-    def __init__(self, draw, nets):
+    def __init__(self, draw, nets, tie=False):
         self.draw = draw
         self.nets = nets
+        self.tie = tie
+
+
+def well_tie(kind):
+    """Short tie column inside a row, for rows too deep for the tap bar alone."""
+    rail = "VSS" if kind == "n" else "VDD"
+
+    def draw(block, x, y):
+        block.rect("activ", x, y, x + TIE_WIDTH, y + TIE_HEIGHT)
+        if kind == "n":
+            block.rect("psd", x - 0.1, y - 0.1, x + TIE_WIDTH + 0.1, y + TIE_HEIGHT + 0.1)
+        block.contacts(x + 0.07, y + 0.07, x + TIE_WIDTH - 0.07, y + TIE_HEIGHT - 0.07)
+        centre = x + TIE_WIDTH / 2
+        block.rect("metal1", centre - 0.08, y + 0.02, centre + 0.08, y + TIE_HEIGHT - 0.02)
+        return [(centre, y + 0.02, rail)], [], x + TIE_WIDTH, y + TIE_HEIGHT
+
+    return Unit(draw, {rail}, tie=True)
+
+
+def with_ties(kind, units):
+    """A tie at both ends and after every TIE_EVERY units."""
+    placed = [well_tie(kind)]
+    since = 0
+    for unit in units:
+        placed.append(unit)
+        since += 1
+        if since >= TIE_EVERY:
+            placed.append(well_tie(kind))
+            since = 0
+    if since:
+        placed.append(well_tie(kind))
+    return placed
 
 
 def mos(kind, w, l, ng, drain, gate, source):
@@ -181,11 +238,47 @@ def poly_resistor(w, l, end_a, end_b):
     return Unit(draw, {end_a, end_b})
 
 
+def mim_capacitor(w, l, top_net, bottom_net):
+    """cap_cmim with both plates brought down to Metal1 beside its lower edge."""
+    params = {"w": f"{w:g}u", "l": f"{l:g}u"}
+    lift = 4.0
+    stack_y = 1.4
+
+    def draw(block, x, y):
+        cell, trans = block.pcell("cmim", params, x + 0.6, y + lift)
+        top_x = x + 2.6
+        bottom_x = x + w - 1.9
+
+        # top plate: TopMetal1 tab down to a TopVia1 beside the plate
+        block.rect("topmetal1", top_x - 1.0, y + 0.6, top_x + 1.0, y + lift + 2.0)
+        block.rect("topvia1", top_x - 0.21, y + stack_y - 0.21, top_x + 0.21, y + stack_y + 0.21)
+        block.rect("metal5", top_x - 0.31, y + stack_y - 0.31, top_x + 0.31, y + stack_y + 0.31)
+
+        # bottom plate: Metal5 tab
+        block.rect("metal5", bottom_x - 1.5, y + 0.9, bottom_x + 1.5, y + lift)
+
+        down = []
+        for sx, net in ((top_x, top_net), (bottom_x, bottom_net)):
+            # pads of 0.4 um meet the minimum area of the inner metals
+            block.via("via4", "metal4", "metal5", sx, y + stack_y, pad=0.4)
+            block.via("via3", "metal3", "metal4", sx, y + stack_y, pad=0.4)
+            block.via("via2", "metal2", "metal3", sx, y + stack_y, pad=0.4)
+            block.via1(sx, y + stack_y)
+            block.obstacles.append((sx, y + stack_y))
+            down.append((sx, y + stack_y - VIA_PAD / 2, net))
+        outline = cell.dbbox().transformed(trans)
+        return down, [], outline.right, outline.top
+
+    return Unit(draw, {top_net, bottom_net})
+
+
 # ---------------------------------------------------------------------------
 # Rows
 # ---------------------------------------------------------------------------
-def place_row(block, kind, units, x0=0.0):
+def place_row(block, kind, units, x0=0.0, ties=False):
     rail = "VSS" if kind == "n" else "VDD"
+    if ties:
+        units = with_ties(kind, units)
 
     # channel depth first, so that the tap bar sits at the row's lower edge
     nets = sorted({net for unit in units for net in unit.nets})
@@ -198,12 +291,18 @@ def place_row(block, kind, units, x0=0.0):
     x = x0
     downs, ups = [], []
     right, top = x0, base
+    implant = []
     for unit in units:
         down, up, unit_right, unit_top = unit.draw(block, x, base)
         downs += down
         ups += up
         right = max(right, unit_right)
         top = max(top, unit_top)
+        if not unit.tie:
+            if implant and implant[-1][1] == x - UNIT_GAP:
+                implant[-1][1] = unit_right
+            else:
+                implant.append([x, unit_right])
         x = unit_right + UNIT_GAP
     left = x0
 
@@ -236,7 +335,8 @@ def place_row(block, kind, units, x0=0.0):
     # one implant and one well over the whole row, to avoid slivers between
     # units; the well reaches the next row's, so that a stack of rows shares it
     if kind == "p":
-        block.rect("psd", left - 0.3, base - 0.3, right + 0.3, top)
+        for start, end in implant:
+            block.rect("psd", start - 0.3, base - 0.3, end + 0.3, top)
         block.rect("nwell", left - 0.6, tap_bottom - 0.6, right + 0.6, highest + ROW_GAP - 0.6)
     block.y = highest + ROW_GAP
     return left, tap_bottom, right, highest
@@ -253,44 +353,48 @@ def draw_tap(block, kind, x0, y0, x1, y1):
 # ---------------------------------------------------------------------------
 # Spines and ports
 # ---------------------------------------------------------------------------
-def finish(block):
+def route(block, port_span=None):
+    """Join every net's tracks; a net that leaves its channel, or a port,
+    gets a Metal3 spine. Port spines reach across port_span if given.
+    Returns the spine position of every port."""
     entries = {}
     for net, y, xs in block.channels:
         entries.setdefault(net, []).append((y, xs))
+    missing = [net for net in block.ports if net not in entries]
+    if missing:
+        raise SystemExit(f"{block.name}: ports with no wire: {' '.join(missing)}")
 
-    # a net that leaves its channel, or a port, gets a Metal3 spine
+    spines = {}
     taken = {}
-    for net in sorted(entries, key=lambda n: -len(entries[n])):
+    ordered = sorted(entries, key=lambda n: (n not in block.ports, -len(entries[n]), n))
+    for net in ordered:
         pieces = entries[net]
         if len(pieces) == 1 and net not in block.ports:
             track(block, *pieces[0])
             continue
         low = min(y for y, _ in pieces) - 0.3
         high = max(y for y, _ in pieces) + 0.3
+        if port_span and net in block.ports:
+            low, high = min(low, port_span[0]), max(high, port_span[1])
         every_x = sorted(x for _, xs in pieces for x in xs)
         wanted = round(every_x[len(every_x) // 2] / SPINE_PITCH)
-        slot = free_slot(taken, wanted, low, high)
+        slot = free_slot(block, taken, wanted, low, high)
         sx = slot * SPINE_PITCH
         taken.setdefault(slot, []).append((low, high))
         block.rect("metal3", sx - SPINE_WIDTH / 2, low, sx + SPINE_WIDTH / 2, high)
         for y, xs in pieces:
             track(block, y, xs + [sx])
             block.via2(sx, y)
-        if net in block.ports:
-            block.rect("m3pin", sx - SPINE_WIDTH / 2, low, sx + SPINE_WIDTH / 2, high)
-            text = db.DText(net, db.DTrans(snap(sx), snap((low + high) / 2)))
-            block.top.shapes(block.layers["m3pin"]).insert(text)
-            block.spine_ports[net] = sx
+        spines[net] = (sx, low, high)
+    return spines
 
-    missing = [net for net in block.ports if net not in entries]
-    if missing:
-        raise SystemExit(f"{block.name}: ports with no wire: {' '.join(missing)}")
 
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    path = OUTPUT / f"{block.name}.gds"
-    block.layout.write(str(path))
-    box = block.top.dbbox()
-    print(f"{block.name}: {box.width():.1f} x {box.height():.1f} um -> {path}")
+def finish(block):
+    spines = route(block)
+    for net in block.ports:
+        sx, low, high = spines[net]
+        block.label("m3pin", net, sx - SPINE_WIDTH / 2, low, sx + SPINE_WIDTH / 2, high)
+    block.write()
 
 
 def track(block, y, xs):
@@ -301,11 +405,13 @@ def track(block, y, xs):
     block.rect("metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
 
 
-def free_slot(taken, wanted, low, high):
+def free_slot(block, taken, wanted, low, high):
     for step in range(400):
         for slot in (wanted + step, wanted - step):
             clear = all(high + 1.0 < other_low or low - 1.0 > other_high
                         for other_low, other_high in taken.get(slot, []))
+            clear = clear and all(abs(slot * SPINE_PITCH - ox) > 1.2 or not low - 1.0 < oy < high + 1.0
+                                  for ox, oy in block.obstacles)
             if clear:
                 return slot
     raise SystemExit("no free spine slot")
@@ -449,7 +555,194 @@ def code_bank():
         print("  " + " ".join(f"{group:>3}" for group in line))
 
 
+# ---------------------------------------------------------------------------
+# delay_gen
+# ---------------------------------------------------------------------------
+# The fast and delayed branches are one drawn cell, placed twice mirrored
+# about the block's vertical axis with the input buffers between them. A
+# branch's nets are named for the branch, and the top level joins them on
+# Metal4: loop_in is VSS in the fast branch and test_en_buf in the delayed
+# one, bias is IFIX or ICODE, out is GATE_E or GATE_DELAY_E, and ring is
+# RING_OUT or the fast branch's unloaded ring_dummy.
+# size          w     l     ng
+CELL_STARVE_P = (32.0, 0.5,  4)    # XMPS1, XMPS2
+CELL_INV_P    = (4.0,  0.13, 1)    # XMPI1, XMPI2
+CELL_INV_N    = (2.0,  0.13, 1)    # XMNI1, XMNI2
+CELL_STARVE_N = (13.6, 0.85, 4)    # XMNS1, XMNS2
+BIAS_DIODE_N  = (13.6, 0.85, 4)    # XNDF, XNMF, XNDD, XNMD
+BIAS_DIODE_P  = (32.0, 0.5,  4)    # XPDF, XPDD
+NAND_P        = (2.0,  0.13, 1)    # launch, loop and start NANDs
+NAND_N        = (2.0,  0.13, 1)
+SENSE_P       = (2.0,  0.13, 1)    # XPSA, XPSB
+SENSE_N       = (1.0,  0.13, 1)    # XNSA, XNSB
+BACK_P        = (4.0,  0.13, 1)    # XPBK
+BACK_N        = (2.0,  0.13, 1)    # XNBK
+OUT_P         = (4.0,  0.13, 1)    # XPAO, XPBO
+OUT_N         = (2.0,  0.13, 1)    # XNAO, XNBO
+RING_P        = (2.0,  0.13, 1)    # XPR
+RING_N        = (1.0,  0.13, 1)    # XNR
+INPUT_1_P     = (2.0,  0.13, 1)    # XPIN1
+INPUT_1_N     = (1.0,  0.13, 1)    # XNIN1
+INPUT_2_P     = (4.0,  0.13, 1)    # XPIN2
+INPUT_2_N     = (2.0,  0.13, 1)    # XNIN2
+TEST_1_P      = (1.0,  0.13, 1)    # XPTE1
+TEST_1_N      = (0.5,  0.13, 1)    # XNTE1
+TEST_2_P      = (2.0,  0.13, 1)    # XPTE2
+TEST_2_N      = (1.0,  0.13, 1)    # XNTE2
+BIAS_CAP      = (20.0, 20.0)       # XCNF, XCPF, XCND, XCPD
+DELAY_CELLS   = 4
+
+# one delay_cell: ports IN OUT VBP VBN, other nets are its own
+DELAY_CELL = (
+    ("p", CELL_STARVE_P, "pstack1", "VBP", "VDD"),
+    ("p", CELL_INV_P,    "mid",     "IN",  "pstack1"),
+    ("n", CELL_INV_N,    "mid",     "IN",  "nstack1"),
+    ("n", CELL_STARVE_N, "nstack1", "VBN", "VSS"),
+    ("p", CELL_STARVE_P, "pstack2", "VBP", "VDD"),
+    ("p", CELL_INV_P,    "OUT",     "mid", "pstack2"),
+    ("n", CELL_INV_N,    "OUT",     "mid", "nstack2"),
+    ("n", CELL_STARVE_N, "nstack2", "VBN", "VSS"),
+)
+
+# one branch around its cells; cell0 and cellN are the chain's ends
+BRANCH = (
+    ("n", BIAS_DIODE_N, "bias",     "bias",        "VSS"),
+    ("n", BIAS_DIODE_N, "vbp",      "bias",        "VSS"),
+    ("p", BIAS_DIODE_P, "vbp",      "vbp",         "VDD"),
+    ("p", NAND_P,       "launch",   "test_en_n",   "VDD"),
+    ("p", NAND_P,       "launch",   "gate_buf",    "VDD"),
+    ("n", NAND_N,       "launch",   "test_en_n",   "launch_x"),
+    ("n", NAND_N,       "launch_x", "gate_buf",    "VSS"),
+    ("p", NAND_P,       "loop",     "loop_in",     "VDD"),
+    ("p", NAND_P,       "loop",     "back",        "VDD"),
+    ("n", NAND_N,       "loop",     "loop_in",     "loop_x"),
+    ("n", NAND_N,       "loop_x",   "back",        "VSS"),
+    ("p", NAND_P,       "cell0",    "loop",        "VDD"),
+    ("p", NAND_P,       "cell0",    "launch",      "VDD"),
+    ("n", NAND_N,       "cell0",    "loop",        "start_x"),
+    ("n", NAND_N,       "start_x",  "launch",      "VSS"),
+    ("p", SENSE_P,      "sense",    "cellN",       "VDD"),
+    ("n", SENSE_N,      "sense",    "cellN",       "VSS"),
+    ("p", SENSE_P,      "square",   "sense",       "VDD"),
+    ("n", SENSE_N,      "square",   "sense",       "VSS"),
+    ("p", BACK_P,       "back",     "square",      "VDD"),
+    ("n", BACK_N,       "back",     "square",      "VSS"),
+    ("p", OUT_P,        "out_x",    "back",        "VDD"),
+    ("p", OUT_P,        "out",      "test_en_buf", "out_x"),
+    ("n", OUT_N,        "out",      "back",        "VSS"),
+    ("n", OUT_N,        "out",      "test_en_buf", "VSS"),
+    ("p", RING_P,       "ring",     "back",        "VDD"),
+    ("n", RING_N,       "ring",     "back",        "VSS"),
+)
+
+INPUT = (
+    ("p", INPUT_1_P, "gate_in_n",   "GATE_IN",   "VDD"),
+    ("p", INPUT_2_P, "gate_buf",    "gate_in_n", "VDD"),
+    ("p", TEST_1_P,  "test_en_n",   "TEST_EN",   "VDD"),
+    ("p", TEST_2_P,  "test_en_buf", "test_en_n", "VDD"),
+    ("n", INPUT_1_N, "gate_in_n",   "GATE_IN",   "VSS"),
+    ("n", INPUT_2_N, "gate_buf",    "gate_in_n", "VSS"),
+    ("n", TEST_1_N,  "test_en_n",   "TEST_EN",   "VSS"),
+    ("n", TEST_2_N,  "test_en_buf", "test_en_n", "VSS"),
+)
+
+BRANCH_PORTS = ["VDD", "VSS", "gate_buf", "test_en_n", "test_en_buf", "loop_in", "bias", "out", "ring"]
+INPUT_PORTS = ["VDD", "VSS", "GATE_IN", "TEST_EN", "gate_buf", "test_en_n", "test_en_buf"]
+
+# top-level net: (fast branch ports, delayed branch ports, input ports)
+DELAY_GEN_NETS = {
+    "VDD":          (["VDD"],     ["VDD"],                    ["VDD"]),
+    "VSS":          (["VSS", "loop_in"], ["VSS"],             ["VSS"]),
+    "GATE_IN":      ([],          [],                         ["GATE_IN"]),
+    "TEST_EN":      ([],          [],                         ["TEST_EN"]),
+    "gate_buf":     (["gate_buf"], ["gate_buf"],              ["gate_buf"]),
+    "test_en_n":    (["test_en_n"], ["test_en_n"],            ["test_en_n"]),
+    "test_en_buf":  (["test_en_buf"], ["test_en_buf", "loop_in"], ["test_en_buf"]),
+    "IFIX":         (["bias"],    [],                         []),
+    "ICODE":        ([],          ["bias"],                   []),
+    "GATE_E":       (["out"],     [],                         []),
+    "GATE_DELAY_E": ([],          ["out"],                    []),
+    "RING_OUT":     ([],          ["ring"],                   []),
+}
+BRANCH_GAP = 3.0
+BUS_PITCH  = 0.80
+BUS_LOW    = 1.0
+
+
+def rows_by_kind(devices, rename=lambda net: net):
+    rows = {"n": [], "p": []}
+    for kind, (w, l, ng), drain, gate, source in devices:
+        rows[kind].append(mos(kind, w, l, ng, rename(drain), rename(gate), rename(source)))
+    return rows
+
+
+def cell_net(index):
+    ports = {"IN": f"cell{index - 1}", "OUT": f"cell{index}", "VBP": "vbp", "VBN": "bias",
+             "VDD": "VDD", "VSS": "VSS"}
+    return lambda net: ports.get(net, f"{net}{index}")
+
+
+def delay_gen():
+    ports = ["VDD", "VSS", "GATE_IN", "ICODE", "IFIX", "TEST_EN", "GATE_E", "GATE_DELAY_E", "RING_OUT"]
+    top = Block("delay_gen", ports)
+    span = (0.0, BUS_LOW + len(DELAY_GEN_NETS) * BUS_PITCH + 0.5)
+
+    # one branch, drawn once
+    branch = Block("delay_gen_branch", BRANCH_PORTS, parent=top)
+    last = f"cell{DELAY_CELLS}"
+    logic = rows_by_kind(BRANCH, lambda net: last if net == "cellN" else net)
+    place_row(branch, "n", logic["n"], ties=True)
+    place_row(branch, "p", logic["p"], ties=True)
+    cells = {"n": [], "p": []}
+    for index in range(1, DELAY_CELLS + 1):
+        rows = rows_by_kind(DELAY_CELL, cell_net(index))
+        cells["n"] += rows["n"]
+        cells["p"] += rows["p"]
+    place_row(branch, "n", cells["n"], ties=True)
+    place_row(branch, "p", cells["p"], ties=True)
+    place_row(branch, "n", [mim_capacitor(*BIAS_CAP, "bias", "VSS"),
+                            mim_capacitor(*BIAS_CAP, "VDD", "vbp")])
+    branch_spines = route(branch, span)
+
+    # input buffers
+    inputs = Block("delay_gen_input", INPUT_PORTS, parent=top)
+    rows = rows_by_kind(INPUT)
+    place_row(inputs, "n", rows["n"])
+    place_row(inputs, "p", rows["p"])
+    input_spines = route(inputs, span)
+
+    # placement about the axis x = 0
+    input_box = inputs.top.dbbox()
+    branch_box = branch.top.dbbox()
+    shift = input_box.width() / 2 + BRANCH_GAP - branch_box.left
+    places = (
+        (branch, branch_spines, db.DCplxTrans(1.0, 180, True, -shift, 0.0)),
+        (branch, branch_spines, db.DCplxTrans(1.0, 0, False, shift, 0.0)),
+        (inputs, input_spines, db.DCplxTrans(1.0, 0, False, -input_box.center().x, 0.0)),
+    )
+    for block, _, trans in places:
+        top.top.insert(db.DCellInstArray(block.top.cell_index(), trans))
+
+    # Metal4 buses across the three cells
+    for index, (net, members) in enumerate(DELAY_GEN_NETS.items()):
+        y = BUS_LOW + index * BUS_PITCH
+        xs = []
+        for (block, spines, trans), names in zip(places, members):
+            for name in names:
+                sx, low, high = spines[name]
+                if not low < y < high:
+                    raise SystemExit(f"delay_gen: {name} spine misses bus {net}")
+                x = trans.trans(db.DPoint(sx, y)).x
+                top.via("via3", "metal3", "metal4", x, y)
+                xs.append(x)
+        left, right = min(xs) - 0.3, max(xs) + 0.3
+        top.rect("metal4", left, y - 0.15, right, y + 0.15)
+        if net in ports:
+            top.label("m4pin", net, left, y - 0.15, right, y + 0.15)
+    top.write()
+
+
 if __name__ == "__main__":
-    wanted = sys.argv[1:] or ["bias_ref", "code_bank"]
+    wanted = sys.argv[1:] or ["bias_ref", "code_bank", "delay_gen"]
     for name in wanted:
         globals()[name]()

@@ -1,10 +1,6 @@
 # ---------------------------------------------------------------------------
 # core.py   Auclane core layout: bias_ref, code_bank, delay_gen
 # ---------------------------------------------------------------------------
-# Metal1 runs vertically, Metal2 horizontally and Metal3 vertically. Every
-# device row has a channel of Metal2 tracks below it for sources and drains
-# and one above it for gates, and nets that leave a channel climb to a
-# Metal3 spine.
 import os
 import sys
 from pathlib import Path
@@ -22,25 +18,24 @@ OUTPUT = Path("build/gds")
 # Layers and rules (um)
 # ---------------------------------------------------------------------------
 LAYERS = {
-    "activ":   (1, 0),
-    "poly":    (5, 0),
-    "psd":     (14, 0),
-    "nwell":   (31, 0),
-    "cont":    (6, 0),
-    "metal1":  (8, 0),
-    "via1":    (19, 0),
-    "metal2":  (10, 0),
-    "via2":    (29, 0),
-    "metal3":  (30, 0),
-    "m3pin":   (30, 2),
-    "via3":    (49, 0),
-    "metal4":  (50, 0),
-    "m4pin":   (50, 2),
-    "via4":    (66, 0),
-    "metal5":  (67, 0),
-    "topvia1": (125, 0),
+    "activ":     (1, 0),
+    "poly":      (5, 0),
+    "psd":       (14, 0),
+    "nwell":     (31, 0),
+    "cont":      (6, 0),
+    "metal1":    (8, 0),
+    "via1":      (19, 0),
+    "metal2":    (10, 0),
+    "via2":      (29, 0),
+    "metal3":    (30, 0),
+    "m3pin":     (30, 2),
+    "via3":      (49, 0),
+    "metal4":    (50, 0),
+    "m4pin":     (50, 2),
+    "via4":      (66, 0),
+    "metal5":    (67, 0),
+    "topvia1":   (125, 0),
     "topmetal1": (126, 0),
-    "bound":   (189, 0),
 }
 
 GRID         = 0.005
@@ -275,6 +270,10 @@ def mim_capacitor(w, l, top_net, bottom_net):
 # ---------------------------------------------------------------------------
 # Rows
 # ---------------------------------------------------------------------------
+# Metal1 runs vertically, Metal2 horizontally and Metal3 vertically. Every
+# row has a channel of Metal2 tracks below it for sources and drains and one
+# above it for gates, and a net that leaves its channel climbs to a Metal3
+# spine.
 def place_row(block, kind, units, x0=0.0, ties=False):
     rail = "VSS" if kind == "n" else "VDD"
     if ties:
@@ -551,8 +550,6 @@ def code_bank():
         place_row(block, "p", units)
     place_row(block, "p", ring)
     finish(block)
-    for line in reversed(grid):
-        print("  " + " ".join(f"{group:>3}" for group in line))
 
 
 # ---------------------------------------------------------------------------

@@ -5,3 +5,6 @@ the fix. Every figure in these notes comes from an ngspice run on the schematic 
 estimated wire loads) at the corner that the note names, made either with the block's own
 development decks, which are not kept in the repository, or with the project's benches through
 `signoff sim`. None comes from the model or from an extracted layout.
+
+The layout notes (layout-*.md) quote error counts from the kit's DRC deck as `signoff run`
+ran it on the drawn block, and messages from its LVS and bench runs.

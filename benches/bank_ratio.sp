@@ -2,22 +2,21 @@ bank_ratio
 * ---------------------------------------------------------------------------
 * bank_ratio.sp   Code bank output currents at both end codes
 * ---------------------------------------------------------------------------
+.include $ROOT/cir/bias_ref.sp
 
 * ---- supplies --------------------------------------------------------------
 * Each output's load diode returns to its own ground, so that its current is
 * the output current.
-Vsupply  vdd        0  {vdd}
+Vsupply  vdd        0  pwl(0 0 1u 0 11u {vdd})
 Vcode    gnd_code   0  0
 Vfix     gnd_fix    0  0
 
-* ---- reference side --------------------------------------------------------
-* 10 uA into a copy of bias_ref's XM1, mirrored by a copy of XM5 as IBANK.
-Iref     vdd   nref  10u
-XMR      nref  nref   0  0  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMO      ibank nref   0  0  sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* ---- reference, with slew_bias's floor diode (XMNF) on IFLOOR ---------------
+Xref     vdd  0  ibank  ifloor  bias_ref
+XLS      ifloor  ifloor  0  0  sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
-* ---- code pins: 0 until 5 us, then 63 ---------------------------------------
-Vw       wsrc  0  pwl(0 0 5u 0 5.1u {vdd})
+* ---- code pins: 0 until 15 us, then 63 --------------------------------------
+Vw       wsrc  0  pwl(0 0 15u 0 15.0001u {vdd})
 Rw0      wsrc  w0  50
 Rw1      wsrc  w1  50
 Rw2      wsrc  w2  50
@@ -33,16 +32,16 @@ XLF    ifix   ifix   gnd_fix   0  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad
 .control
 option method=gear reltol=1e-4
 save i(vcode) i(vfix)
-tran 5n 10u 0 20n
+tran 5n 20u 0 20n
 
 * ---- currents at each code ---------------------------------------------------
 * A failed measure keeps its old value, so a negative start marks a failure.
 let icode_low = -1
 let icode_high = -1
 let ifix_low = -1
-meas tran icode_low avg i(vcode) from=4u to=5u
-meas tran icode_high avg i(vcode) from=9u to=10u
-meas tran ifix_low avg i(vfix) from=4u to=5u
+meas tran icode_low avg i(vcode) from=14u to=15u
+meas tran icode_high avg i(vcode) from=19u to=20u
+meas tran ifix_low avg i(vfix) from=14u to=15u
 if icode_low gt 0 and icode_high gt 0 and ifix_low gt 0
   let code_ratio = icode_low / icode_high
   let fix_ratio = ifix_low / icode_low

@@ -526,6 +526,9 @@ def code_bank():
     block = Block("code_bank", ["VDD", "VSS", "IBANK", "W0", "W1", "W2", "W3", "W4", "W5",
                                 "ICODE", "IFIX"])
 
+    # The bank has no NMOS, so a tie of its own holds the substrate at VSS.
+    place_row(block, "n", [well_tie("n")])
+
     # switch rows
     for names in SWITCH_ROWS:
         units = []

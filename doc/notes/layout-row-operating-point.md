@@ -15,4 +15,8 @@ changes the path that gmin stepping takes through the self-biased loop.
 
 Fix: none in the layout. A 2 us supply ramp from 0 V in place of the row bench's constant
 supply settled the drawn row at ss_cold to the same operating point (IBANK at 0.394 V) in a
-3 us transient of the row deck with GATE_IN held low. The row bench itself was not changed.
+3 us transient of the row deck with GATE_IN held low. With that ramp's node voltages given as
+.nodeset lines, the row deck that signoff had written for ss_cold (25 MHz) ran in ngspice
+outside signoff and its post-processing gave a far-tap width of 219 ps at W = 0 and 4874 ps
+at W = 63, 81 ps of skew and all ten taps gated, with the drawn core extracted and the other
+blocks on their schematics. The row bench itself was not changed.

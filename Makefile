@@ -4,6 +4,7 @@
 CORNER ?= tt
 CODE   ?=
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/auclane.toml
 
 .PHONY: setup test row startup startup_off mismatch segment taps tap_cin delay_law jitter crossings signoff lock clean plots
@@ -14,14 +15,16 @@ setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "setup: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
 
 # ---- tests -----------------------------------------------------------------
 test:
 	$(PYTHON) -m pytest -q tests
 
 # ---- benches ---------------------------------------------------------------
+# Every bench simulates the drawn blocks from their GDS, so each needs the layout.
 # CODE adds one width code between 0 and 63 to the row's two end codes.
-row:
+row: layout
 	@if [ -n "$(CODE)" ]; then \
 	  case "$(CODE)" in ''|*[!0-9]*) echo "row: CODE must be a whole number from 0 to 63, not '$(CODE)'" >&2; exit 2;; esac; \
 	  if [ "$(CODE)" -gt 63 ]; then echo "row: CODE must be from 0 to 63, not $(CODE)" >&2; exit 2; fi; \
@@ -30,10 +33,10 @@ row:
 	  signoff sim $(CONFIG) row --corner $(CORNER); \
 	fi
 
-startup startup_off segment taps tap_cin delay_law jitter:
+startup startup_off segment taps tap_cin delay_law jitter: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-mismatch:
+mismatch: layout
 	signoff sim $(CONFIG) mismatch --corner tt
 
 # ---- crossings ---------------------------------------------------------------
@@ -41,11 +44,11 @@ mismatch:
 # benches/crossings.toml. Outside CI; the results are kept in doc/crossings.rst.
 CROSSING_BENCHES ?= startup startup_off delay_law taps row
 
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_hv,ff_hot_lv --out build/crossings
 
 # ---- sign-off --------------------------------------------------------------
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 lock:
@@ -55,7 +58,7 @@ clean:
 	rm -rf build spec
 
 # ---- layout ----------------------------------------------------------------
-# Needs PYTHON_EXE, a Python with the klayout module.
+# PYTHON_EXE must be a Python with the klayout module.
 .PHONY: layout
 layout:
 	$(PYTHON_EXE) layout/core.py

@@ -6,7 +6,7 @@ CODE   ?=
 PYTHON ?= python3
 CONFIG := signoff/auclane.toml
 
-.PHONY: setup test row startup mismatch segment taps jitter signoff lock clean plots
+.PHONY: setup test row startup mismatch segment taps jitter code300 shares signoff lock clean plots
 
 # ---- set-up ----------------------------------------------------------------
 setup:
@@ -35,6 +35,14 @@ startup segment taps jitter:
 
 mismatch:
 	signoff sim $(CONFIG) mismatch --corner tt
+
+# Search the code nearest 300 ps at both ends of the mismatch bench and record it. Rerun
+# after any change to the delay path, then commit doc/code_300ps.txt.
+code300:
+	signoff sim $(CONFIG) code300 --corner tt --at vdd=1.08 --at temp=-20,85 -j 2 --out build/code300
+	$(PYTHON) benches/code_record.py build/code300 > build/code_300ps.txt
+	mv build/code_300ps.txt doc/code_300ps.txt
+	cat doc/code_300ps.txt
 
 # ---- sign-off --------------------------------------------------------------
 signoff:

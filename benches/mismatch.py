@@ -10,108 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import far_tap  # noqa: E402
+from auclane.code_search import CodeRecordError, read_record, recorded_code  # noqa: E402
 from auclane.mismatch_figures import (far_width, started, twin_header,  # noqa: E402
                                       width_deviation_pct)
 from auclane.waveform import WaveformError  # noqa: E402
 
-# Code nearest a 300 ps far-tap gate at typical: W = 30 gave 307 ps in the row bench at tt.
-CODE_300PS = 30
-
-RAMP_START = 1e-6
-RAMP_TIME = 10e-6
-SETTLE = 1e-6
-
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-
-# ---- far-tap circuit -------------------------------------------------------
-# Ten line segments and the far tap alone; the near taps are their input load.
-CIRCUIT = """
-.include {root}/cir/tap_sizes.sp
-.include {root}/cir/row_segment.sp
-.include {root}/cir/delay_gen.sp
-
-Vdd    vdd   0 pwl(0 0 {ramp_start} 0 {ramp_end} {{vdd}})
-Vgate  gsrc  0 pulse(0 {{vdd}} {gate_start} 100p 100p {{0.5 / fgate - 100p}} {{1 / fgate}})
-Rgate  gsrc  gate_in 50
-Rten   test_en 0 50
-{code_pins}
-
-XREF   vdd 0 ibank ifloor                                  bias_ref
-XBANK  vdd 0 ibank w0 w1 w2 w3 w4 w5 icode ifix            code_bank
-XSLEW  vdd 0 ifloor islew_g islew_gd                       slew_bias
-XDLY   vdd 0 gate_in icode ifix test_en gate_e gate_delay_e ring_out delay_gen
-XDRVG  vdd 0 gate_e       g0 islew_g                       row_driver
-XDRVD  vdd 0 gate_delay_e d0 islew_gd                      row_driver
-XCRING ring_out 0 cparasitic c=5f
-{segments}
-XTAP   vdd 0 g10 d10 gpix tap_rx wp={{tap_wp10}} wn={{tap_wn10}}
-XPIX   0 gpix 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCPIX  gpix 0 cparasitic c=3f
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(gate_in) v(gpix) v(xref.degen)
-tran 5p {stop} 0 {max_step}
-let vref = -1
-meas tran vref find v(xref.degen) at={ref_check}
-echo "iref_volts = $&vref"
-wrdata {data} v(gate_in) v(gpix)
-.endc
-.end
-"""
-
-
-def code_pins(code):
-    lines = []
-    for bit in range(6):
-        level = "vdd" if code >> bit & 1 else "0"
-        lines.append(f"Rw{bit}    w{bit} {level} 50")
-    return "\n".join(lines)
-
-
-def segments():
-    lines = []
-    for k in range(1, 11):
-        lines.append(f"XSEG{k:<2d} g{k - 1} g{k} d{k - 1} d{k} 0 row_segment")
-        if k < 10:
-            lines.append(f"XCG{k:<3d} g{k} 0 cparasitic c=12f")
-            lines.append(f"XCD{k:<3d} d{k} 0 cparasitic c=12f")
-    return "\n".join(lines)
-
-
-def write_spiceinit(folder):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run(folder, name, header, netlist, fgate):
-    gate_start = RAMP_START + RAMP_TIME + SETTLE
-    deck = header + f"\n.include {netlist}\n" + CIRCUIT.format(
-        root=ROOT, ramp_start=RAMP_START, ramp_end=RAMP_START + RAMP_TIME,
-        gate_start=gate_start, code_pins=code_pins(CODE_300PS), segments=segments(),
-        stop=gate_start + 2.5 / fgate, max_step=5e-9, ref_check=RAMP_START + RAMP_TIME + SETTLE,
-        data=f"{name}.dat")
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    with log.open("w") as out:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=1800)
-    text = log.read_text()
-    # ngspice exits 0 after most run-time errors, so its log is read too
-    failed = [line for line in text.splitlines()
-              if line.startswith("Error") or "timestep too small" in line]
-    if result.returncode != 0 or failed:
-        raise WaveformError(f"ngspice failed on {name}.sp ({failed[0] if failed else 'exit code'}), see {log}")
-    values = [line.split("=", 1)[1] for line in text.splitlines() if line.startswith("iref_volts")]
-    try:
-        volts = float(values[0]) if len(values) == 1 else -1.0
-    except ValueError:
-        volts = -1.0
-    if volts < 0:
-        raise WaveformError(f"{log}: no reference reading")
-    return volts, folder / f"{name}.dat"
+# The 300 ps code differs with temperature, so it comes from the record of make code300.
+CODE_RECORD = ROOT / "doc/code_300ps.txt"
 
 
 def main():
@@ -120,25 +26,32 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
         fgate = float(os.environ["SIGNOFF_FGATE"])
     except (KeyError, OSError, ValueError) as error:
         print(f"mismatch: missing sign-off input ({error})", file=sys.stderr)
         return 2
 
     try:
-        write_spiceinit(folder)
-        iref, sample_data = run(folder, "sample", header, netlist, fgate)
-        iref_twin, twin_data = run(folder, "twin", twin_header(header), netlist, fgate)
+        code = recorded_code(read_record(CODE_RECORD), temp, vdd).code
+        print(f"code = {code}")
+
+        far_tap.write_spiceinit(folder)
+        iref, sample_data = far_tap.run(folder, "sample", header, netlist, fgate, code)
+        iref_twin, twin_data = far_tap.run(folder, "twin", twin_header(header), netlist, fgate, code)
         print(f"iref_ratio = {iref / iref_twin:.6g}")
         print(f"started = {started(iref, iref_twin)}")
+
         width = far_width(sample_data, vdd)
         width_twin = far_width(twin_data, vdd)
         if width_twin is None:
             raise WaveformError("the mismatch-free run gave no far-tap pulse")
+        print(f"twin_width_ps = {width_twin * 1e12:.6g}")
         if width is not None:
             print(f"width_ps = {width * 1e12:.6g}")
             print(f"width_dev_pct = {width_deviation_pct(width, width_twin):.6g}")
-    except (WaveformError, subprocess.TimeoutExpired) as error:
+    except (far_tap.SimulationError, WaveformError, CodeRecordError,
+            subprocess.TimeoutExpired) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
     return 0

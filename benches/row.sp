@@ -5,6 +5,7 @@ Auclane row: whole row at the gating rate, width codes 0 and 63
 .include $ROOT/cir/tap_sizes.sp
 .include $ROOT/cir/row_segment.sp
 .include $ROOT/cir/delay_gen.sp
+.include $ROOT/cir/row_core.sp
 .include $ROOT/cir/row.sp
 
 .param wcode = 0

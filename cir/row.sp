@@ -2,31 +2,13 @@
 * row.sp   Auclane row: bias, delay generator, drivers, lines and taps
 * ---------------------------------------------------------------------------
 * Reads the tap sizes (tap_wp1 .. tap_wn10) from tap_sizes.sp, which every
-* bench that places a row includes.
+* bench that places a row includes along with row_core.sp.
 
 .subckt row VDD VSS GATE_IN W0 W1 W2 W3 W4 W5 TEST_EN RING_OUT
 + GPIX1 GPIX2 GPIX3 GPIX4 GPIX5 GPIX6 GPIX7 GPIX8 GPIX9 GPIX10
 
-* ---- bias -----------------------------------------------------------------
-XREF   VDD VSS ibank ifloor                                  bias_ref
-XBANK  VDD VSS ibank W0 W1 W2 W3 W4 W5 icode ifix            code_bank
-XSLEW  VDD VSS ifloor islew_g islew_gd                       slew_bias
-
-* ---- edges -----------------------------------------------------------------
-XDLY   VDD VSS GATE_IN icode ifix TEST_EN gate_e gate_delay_e RING_OUT  delay_gen
-XDRVG  VDD VSS gate_e       g0 islew_g                       row_driver
-XDRVD  VDD VSS gate_delay_e d0 islew_gd                      row_driver
-
-* ---- block-to-block wires (estimated) ---------------------------------------
-* bias nets run about 200 um, edge nets about 50 um, between the blocks
-XCW1   ibank        VSS  cparasitic c=20f
-XCW2   ifloor       VSS  cparasitic c=20f
-XCW3   icode        VSS  cparasitic c=20f
-XCW4   ifix         VSS  cparasitic c=20f
-XCW5   islew_g      VSS  cparasitic c=20f
-XCW6   islew_gd     VSS  cparasitic c=20f
-XCW7   gate_e       VSS  cparasitic c=5f
-XCW8   gate_delay_e VSS  cparasitic c=5f
+* ---- core ------------------------------------------------------------------
+XCORE  VDD VSS GATE_IN W0 W1 W2 W3 W4 W5 TEST_EN RING_OUT g0 d0  row_core
 
 * ---- row lines ---------------------------------------------------------------
 XSEG1  g0 g1  d0 d1  VSS  row_segment

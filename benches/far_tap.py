@@ -1,0 +1,110 @@
+# ---------------------------------------------------------------------------
+# far_tap.py   Far-tap circuit deck for the ramped command benches
+# ---------------------------------------------------------------------------
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+RAMP_START = 1e-6
+RAMP_TIME = 10e-6
+SETTLE = 1e-6
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# ---- far-tap circuit -------------------------------------------------------
+# Ten line segments and the far tap alone; the near taps are their input load.
+CIRCUIT = """
+.include {root}/cir/tap_sizes.sp
+.include {root}/cir/row_segment.sp
+.include {root}/cir/delay_gen.sp
+.include {root}/cir/row_core.sp
+
+Vdd    vdd   0 pwl(0 0 {ramp_start} 0 {ramp_end} {{vdd}})
+Vgate  gsrc  0 pulse(0 {{vdd}} {gate_start} 100p 100p {{0.5 / fgate - 100p}} {{1 / fgate}})
+Rgate  gsrc  gate_in 50
+Rten   test_en 0 50
+{code_pins}
+
+XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out g0 d0  row_core
+XCRING ring_out 0 cparasitic c=5f
+{segments}
+XTAP   vdd 0 g10 d10 gpix tap_rx wp={{tap_wp10}} wn={{tap_wn10}}
+XPIX   0 gpix 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCPIX  gpix 0 cparasitic c=3f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(gate_in) v(gpix) v(xcore.xref.degen)
+tran 5p {stop} 0 {max_step}
+let vref = -1
+meas tran vref find v(xcore.xref.degen) at={ref_check}
+echo "iref_volts = $&vref"
+wrdata {data} v(gate_in) v(gpix)
+.endc
+.end
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def code_pins(code):
+    if not 0 <= code <= 63:
+        raise ValueError(f"width code {code} is outside 0 to 63")
+    lines = []
+    for bit in range(6):
+        level = "vdd" if code >> bit & 1 else "0"
+        lines.append(f"Rw{bit}    w{bit} {level} 50")
+    return "\n".join(lines)
+
+
+def segments():
+    lines = []
+    for k in range(1, 11):
+        lines.append(f"XSEG{k:<2d} g{k - 1} g{k} d{k - 1} d{k} 0 row_segment")
+        if k < 10:
+            lines.append(f"XCG{k:<3d} g{k} 0 cparasitic c=12f")
+            lines.append(f"XCD{k:<3d} d{k} 0 cparasitic c=12f")
+    return "\n".join(lines)
+
+
+def write_spiceinit(folder):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(folder, name, header, netlist, fgate, code):
+    """Simulate the far-tap circuit at one code; the reference voltage and the waveform file."""
+    folder = Path(folder)
+    gate_start = RAMP_START + RAMP_TIME + SETTLE
+    deck = header + f"\n.include {netlist}\n" + CIRCUIT.format(
+        root=ROOT, ramp_start=RAMP_START, ramp_end=RAMP_START + RAMP_TIME,
+        gate_start=gate_start, code_pins=code_pins(code), segments=segments(),
+        stop=gate_start + 2.5 / fgate, max_step=5e-9, ref_check=RAMP_START + RAMP_TIME + SETTLE,
+        data=f"{name}.dat")
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with log.open("w") as out:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    text = log.read_text()
+
+    # ngspice exits 0 after most run-time errors, so its log is read too
+    failed = [line for line in text.splitlines()
+              if line.startswith("Error") or "timestep too small" in line]
+    if result.returncode != 0 or failed:
+        raise SimulationError(f"ngspice failed on {name}.sp ({failed[0] if failed else 'exit code'}), see {log}")
+
+    values = [line.split("=", 1)[1] for line in text.splitlines() if line.startswith("iref_volts")]
+    try:
+        volts = float(values[0]) if len(values) == 1 else -1.0
+    except ValueError:
+        volts = -1.0
+    if volts < 0:
+        raise SimulationError(f"{log}: no reference reading")
+    return volts, folder / f"{name}.dat"

@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------------
 # Makefile   Auclane set-up, benches, tests and sign-off
 # ---------------------------------------------------------------------------
-CORNER ?= tt
-CODE   ?=
-PYTHON ?= python3
-CONFIG := signoff/auclane.toml
+CORNER  ?= tt
+CODE    ?=
+SCRATCH ?= /tmp/auclane-shares
+SAMPLES ?= 12
+PYTHON  ?= python3
+CONFIG  := signoff/auclane.toml
 
 .PHONY: setup test row startup mismatch segment taps jitter code300 shares signoff lock clean plots
 
@@ -43,6 +45,11 @@ code300:
 	$(PYTHON) benches/code_record.py build/code300 > build/code_300ps.txt
 	mv build/code_300ps.txt doc/code_300ps.txt
 	cat doc/code_300ps.txt
+
+# Mismatch bench with one block in mismatch at a time. The patched copies of the project go
+# to SCRATCH, which must lie outside it; the table goes to standard output.
+shares:
+	$(PYTHON) benches/mismatch_shares.py $(SCRATCH) --samples $(SAMPLES) --jobs 3
 
 # ---- sign-off --------------------------------------------------------------
 signoff:

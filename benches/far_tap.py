@@ -14,7 +14,8 @@ SETTLE = 1e-6
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # ---- far-tap circuit -------------------------------------------------------
-# Ten line segments and the far tap alone; the near taps are their input load.
+# Ten line segments and the far tap alone. The near taps are their input load, 44.7 fF a line
+# at input low (tt, ac at 100 MHz).
 CIRCUIT = """
 .include {root}/cir/tap_sizes.sp
 .include {root}/cir/row_segment.sp
@@ -67,8 +68,8 @@ def segments():
     for k in range(1, 11):
         lines.append(f"XSEG{k:<2d} g{k - 1} g{k} d{k - 1} d{k} 0 row_segment")
         if k < 10:
-            lines.append(f"XCG{k:<3d} g{k} 0 cparasitic c=12f")
-            lines.append(f"XCD{k:<3d} d{k} 0 cparasitic c=12f")
+            lines.append(f"XCG{k:<3d} g{k} 0 cparasitic c=45f")
+            lines.append(f"XCD{k:<3d} d{k} 0 cparasitic c=45f")
     return "\n".join(lines)
 
 

@@ -7,11 +7,11 @@
 .subckt tap_rx VDD VSS G GD GPIX wp=3u wn=1u
 
 * ---- line inverters --------------------------------------------------------
-* l = 0.25u gives about 1.1 um^2 of gate a pair, for threshold matching
-XPG  gb   G    VDD  VDD  sg13_lv_pmos w={wp} l=0.25u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XNG  gb   G    VSS  VSS  sg13_lv_nmos w={wn} l=0.25u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XPD  gdb  GD   VDD  VDD  sg13_lv_pmos w={wp} l=0.25u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XND  gdb  GD   VSS  VSS  sg13_lv_nmos w={wn} l=0.25u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+* l = 0.5u gives about 4.5 um^2 of gate a pair, for threshold matching
+XPG  gb   G    VDD  VDD  sg13_lv_pmos w={wp} l=0.5u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XNG  gb   G    VSS  VSS  sg13_lv_nmos w={wn} l=0.5u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XPD  gdb  GD   VDD  VDD  sg13_lv_pmos w={wp} l=0.5u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XND  gdb  GD   VSS  VSS  sg13_lv_nmos w={wn} l=0.5u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XCW1 gb   VSS  cparasitic c=1f
 XCW2 gdb  VSS  cparasitic c=1f
 

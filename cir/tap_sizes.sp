@@ -6,15 +6,15 @@
 * about 555 mV at tap 10 (typical). The DC split is 45 mV and not the 66 mV
 * that the ramp slope alone asks for, because the stronger NMOS of the far
 * taps also makes their first stage faster on the ramp. Every pair keeps
-* wp + wn = 4.5u so that the input load is the same at each tap.
+* wp + wn = 9u so that the input load is the same at each tap.
 
-.param tap_wp1  = 3.670u   tap_wn1  = 0.830u
-.param tap_wp2  = 3.570u   tap_wn2  = 0.930u
-.param tap_wp3  = 3.475u   tap_wn3  = 1.025u
-.param tap_wp4  = 3.385u   tap_wn4  = 1.115u
-.param tap_wp5  = 3.305u   tap_wn5  = 1.195u
-.param tap_wp6  = 3.240u   tap_wn6  = 1.260u
-.param tap_wp7  = 3.185u   tap_wn7  = 1.315u
-.param tap_wp8  = 3.145u   tap_wn8  = 1.355u
-.param tap_wp9  = 3.125u   tap_wn9  = 1.375u
-.param tap_wp10 = 3.115u   tap_wn10 = 1.385u
+.param tap_wp1  = 7.340u   tap_wn1  = 1.660u
+.param tap_wp2  = 7.140u   tap_wn2  = 1.860u
+.param tap_wp3  = 6.950u   tap_wn3  = 2.050u
+.param tap_wp4  = 6.770u   tap_wn4  = 2.230u
+.param tap_wp5  = 6.610u   tap_wn5  = 2.390u
+.param tap_wp6  = 6.480u   tap_wn6  = 2.520u
+.param tap_wp7  = 6.370u   tap_wn7  = 2.630u
+.param tap_wp8  = 6.290u   tap_wn8  = 2.710u
+.param tap_wp9  = 6.250u   tap_wn9  = 2.750u
+.param tap_wp10 = 6.230u   tap_wn10 = 2.770u

@@ -4,6 +4,7 @@
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim")
 DEVICE_LINE = re.compile(r"^(\s*X\S*\s[^$;]*?\b(?:%s)\b[^$;]*?)(\s*(?:\$.*)?)$" % "|".join(KIT_DEVICES),
@@ -56,3 +57,18 @@ def summary(values):
     sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
     worst = max(values, key=abs)
     return Summary(len(values), mean, sigma, worst)
+
+
+def sample_deviation(log):
+    """The one width_dev_pct that a mismatch run printed."""
+    log = Path(log)
+    if not log.is_file():
+        raise ShareError(f"{log}: no output")
+    values = [line.split("=", 1)[1] for line in log.read_text().splitlines()
+              if line.startswith("width_dev_pct")]
+    if len(values) != 1:
+        raise ShareError(f"{log}: {len(values)} width deviations printed")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise ShareError(f"{log}: unreadable width deviation {values[0]!r}") from None

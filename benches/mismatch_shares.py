@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from auclane.mismatch_shares import ShareError, summary, without_mismatch  # noqa: E402
+from auclane.mismatch_shares import (ShareError, sample_deviation, summary,  # noqa: E402
+                                     without_mismatch)
 
 # The pixel switch in the far-tap circuit counts with the tap that drives it.
 BLOCKS = {
@@ -67,19 +68,6 @@ def deviations(runs, samples):
             raise ShareError(f"{runs}: {len(folders)} runs at {temp} C, not {samples}")
         found[temp] = [sample_deviation(folder / "command.log") for folder in folders]
     return found
-
-
-def sample_deviation(log):
-    if not log.is_file():
-        raise ShareError(f"{log}: no output")
-    values = [line.split("=", 1)[1] for line in log.read_text().splitlines()
-              if line.startswith("width_dev_pct")]
-    if len(values) != 1:
-        raise ShareError(f"{log}: {len(values)} width deviations printed")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise ShareError(f"{log}: unreadable width deviation {values[0]!r}") from None
 
 
 def main():

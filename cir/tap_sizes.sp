@@ -2,8 +2,8 @@
 * tap_sizes.sp   Receiver sizes of the ten row taps
 * ---------------------------------------------------------------------------
 * The switching point falls along the row as the line's Elmore delay rises,
-* 2x - x^2 of the far-end figure at position x, from about 600 mV at tap 1 to
-* about 555 mV at tap 10 (typical). The DC split is 45 mV and not the 66 mV
+* 2x - x^2 of the far-end figure at position x, from about 570 mV at tap 1 to
+* about 518 mV at tap 10 (typical). The DC split is 52 mV and not the 66 mV
 * that the ramp slope alone asks for, because the stronger NMOS of the far
 * taps also makes their first stage faster on the ramp. Every pair keeps
 * wp + wn = 9u so that the input load is the same at each tap.

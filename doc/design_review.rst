@@ -12,8 +12,8 @@ Auclane design review of the plan
 The plan was reviewed against the specification before any circuit existed, by working
 concrete cases through it at the worst corner. The table below lists each fault with its
 failing case, its severity, the fix taken into the plan or the circuit, and the test or run
-that covers it. Rows R10 and R11 come from a second reading of the plan. Figures quoted from
-runs are schematic figures.
+that covers it. Rows R10 and R11 come from a second reading of the plan, and R12 and R13 from
+runs of the first row. Figures quoted from runs are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +110,20 @@ runs are schematic figures.
        the row deck).
      - Rows ``gate_high_margin`` and ``gate_min_times_taps`` at every corner, with GATE_IN
        high and low for 10 ns each.
+   * - R12
+     - The mismatch bench used W = 30, picked at tt, 1.2 V, 27 C. At 1.08 V its mismatch-free
+       twin was 429 ps at -20 C and 230 ps at 85 C, so the width row was judged on gates far
+       from 300 ps.
+     - serious
+     - The code nearest 300 ps at each condition comes from a recorded search on the far-tap
+       twin (``make code300``, doc/code_300ps.txt: W = 21 and W = 37). The bench fails at a
+       condition with no recorded code and prints the twin's width.
+     - Row ``mc_twin_width``, the twin within one code step (10 ps) of 300 ps at both ends.
+   * - R13
+     - Six mismatch samples of the row at tt gave a tap-to-tap width spread of 40 to 65 ps and
+       a missing pulse at W = 0 in two of them.
+     - serious
+     - The receivers' line inverters have four times the gate area. Four samples now give 24
+       to 50 ps, every tap gated at W = 30, and one tap without a pulse at W = 0 in one sample.
+       The spread is still missed in one sample (doc/mismatch_shares.rst).
+     - Rows ``mc_width_match`` and ``mc_gated_taps_300ps``, four samples of the row at tt.

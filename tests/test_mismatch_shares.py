@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from auclane.mismatch_shares import ShareError, summary, without_mismatch
+from auclane.mismatch_shares import ShareError, sample_deviation, summary, without_mismatch
 
 NETLIST = """.subckt cell VDD VSS A Y
 XP  Y A VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 2:1 for mid-rail
@@ -73,3 +73,27 @@ def test_worst_keeps_its_sign_in_both_orders():
 def test_short_or_garbled_samples_fail(values):
     with pytest.raises(ShareError):
         summary(values)
+
+
+# ---- run output --------------------------------------------------------------
+def test_sample_deviation_reads_its_line(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("code = 21\ntwin_width_ps = 305.187\nwidth_ps = 290.1\nwidth_dev_pct = -4.94\n")
+    assert sample_deviation(log) == pytest.approx(-4.94)
+
+
+@pytest.mark.parametrize("text", [
+    "code = 21\ntwin_width_ps = 305.187\n",
+    "width_dev_pct = 1.0\nwidth_dev_pct = 2.0\n",
+    "width_dev_pct = about two\n",
+])
+def test_missing_or_garbled_deviation_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(ShareError):
+        sample_deviation(log)
+
+
+def test_missing_run_output_fails(tmp_path):
+    with pytest.raises(ShareError):
+        sample_deviation(tmp_path / "command.log")

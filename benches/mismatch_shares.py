@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# mismatch_shares.py   Mismatch bench with one block in mismatch at a time
+# mismatch_shares.py   Mismatch bench with one block mismatched at a time
 # ---------------------------------------------------------------------------
 import argparse
 import shutil
@@ -71,11 +71,12 @@ def deviations(runs, samples):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Mismatch bench with one block mismatched at a time")
     parser.add_argument("scratch", type=Path, help="folder for the patched copies, outside the project")
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--blocks", default=",".join(list(BLOCKS) + ["all"]))
+    parser.add_argument("--blocks", default=",".join(list(BLOCKS) + ["all"]),
+                        help="comma-separated; 'all' keeps every block's mismatch, 'none' none")
     args = parser.parse_args()
 
     scratch = args.scratch.resolve()

@@ -49,8 +49,9 @@ reference. The root sum of the block sigmas is 8.1 % at -20 C and 6.4 % at 85 C,
 six-sample figure of all blocks together neither confirms nor contradicts. The reference's share
 acts through the delay law, because 0.14 % less reference current made the 85 C width 0.44 %
 longer (note on the rppd offset). bias_ref, code_bank and delay_gen are being drawn and
-redesigned, so they were left as they are. The reference would gain most from a larger K = 4
-pair (XM1, XM2) and mirror (XM3, XM4), since its share is close to the driver's.
+redesigned, so they were left as they are. Of these the reference has the largest share, and
+larger devices in its K = 4 pair (XM1, XM2) and PMOS mirror (XM3, XM4) are the change to try
+there. That was not run.
 
 3. Receiver and driver change
 =============================
@@ -71,7 +72,15 @@ of 305.2 ps and 300.9 ps.
 The table compares the mismatch bench before and after the change with the same 20 fixed-seed
 samples at each temperature, every block in mismatch.
 
-RESULTS_TABLE
+================  ===============  ===============  ==============  ==============  =========================
+Circuit           -20 C sigma (%)  -20 C worst (%)  85 C sigma (%)  85 C worst (%)  Twin at -20 C / 85 C (ps)
+================  ===============  ===============  ==============  ==============  =========================
+first row         7.97             -15.04           5.99            -12.08          304.9 / 299.4
+after the change  6.30             -14.65           4.93            -11.45          305.2 / 300.9
+================  ===============  ===============  ==============  ==============  =========================
+
+Sigma fell by about a fifth at both ends. It is now under 6 % at 85 C but still 6.3 % at -20 C,
+and every run started. The 20-sample sigmas are known to about 16 % of their value.
 
 The whole row still meets its rows after the change. The table gives the row bench on the
 schematic at each corner (the tt figures come from the run with W = 30 added).

@@ -82,6 +82,18 @@ after the change  6.30             -14.65           4.93            -11.45      
 Sigma fell by about a fifth at both ends. It is now under 6 % at 85 C but still 6.3 % at -20 C,
 and every run started. The 20-sample sigmas are known to about 16 % of their value.
 
+The two changed blocks were run again on their own. The receiver's share fell to about half.
+The driver's share moved little, so most of it does not come from its current mirror. The
+pre-driver and the output switches (XMSW, XMNO), which set when each ramp starts, are the next
+suspects there and were not run on their own.
+
+=================  =======  ======================  =====================  =====================  ====================
+Block in mismatch  Samples  -20 C sigma before (%)  -20 C sigma after (%)  85 C sigma before (%)  85 C sigma after (%)
+=================  =======  ======================  =====================  =====================  ====================
+tap_rx             12 / 8   6.10                    3.39                   4.76                   3.06
+row_driver         8 / 8    3.54                    2.74                   3.02                   3.14
+=================  =======  ======================  =====================  =====================  ====================
+
 The whole row still meets its rows after the change. The table gives the row bench on the
 schematic at each corner (the tt figures come from the run with W = 30 added).
 

@@ -123,21 +123,23 @@ width sigma of 14.7 ps from the line inverters, 2.6 ps from the sharpening inver
 from the NAND and output stage. With the line inverters at four times the area it fell from
 19.3 ps to 10.3 ps.
 
-The table gives four fixed-seed mismatch samples of the whole row at tt after the change (row
-bench with W = 30 added, rows ``mc_width_match`` and ``mc_gated_taps_300ps``).
+The table gives four fixed-seed mismatch samples of the whole row at tt, before and after the
+change, with the same seeds (row bench with W = 30 added, rows ``mc_width_match`` and
+``mc_gated_taps_300ps``).
 
-===========  =================  ========================  ==================  ==========================
-Sample       Width spread (ps)  Taps gated, W = 0 and 63  Taps gated, W = 30  Far-tap width, W = 30 (ps)
-===========  =================  ========================  ==================  ==========================
-1            50.5               10                        10                  284.8
-2            24.4               9                         10                  284.8
-3            27.1               10                        10                  310.9
-4            27.3               10                        10                  323.4
-no mismatch  0.19               10                        10                  307.6
-===========  =================  ========================  ==================  ==========================
+===========  ==================  =================  ========================================  ==================================
+Sample       Spread before (ps)  Spread after (ps)  Taps gated, W = 0 and 63, before / after  Taps gated, W = 30, before / after
+===========  ==================  =================  ========================================  ==================================
+1            54.4                50.5               9 / 10                                    10 / 10
+2            41.3                24.4               9 / 9                                     10 / 10
+3            40.1                27.1               10 / 10                                   10 / 10
+4            44.4                27.3               10 / 10                                   10 / 10
+no mismatch  0.20                0.19               10 / 10                                   10 / 10
+===========  ==================  =================  ========================================  ==================================
 
-The spread is taken over the taps that gated, so sample 2 leaves out tap 4 at W = 0, which made
-no pulse there and the shortest pulse of the row at W = 30 (276.0 ps). The spread stays above
-30 ps in one sample of four (tap 10 in sample 1 is 34 ps short of tap 1 at every code), so the
-row ``mc_width_match`` is still missed. Its next step is more slope at the taps or a first stage that switches on a faster
-edge, because more gate area also adds line load.
+The spread is taken over the taps that gated. After the change sample 2 leaves out tap 4 at
+W = 0, which made no pulse there and the shortest pulse of the row at W = 30 (276.0 ps). The
+spread stays above 30 ps in one sample of four (tap 10 in sample 1 is 34 ps short of tap 1 at
+every code), so the row ``mc_width_match`` is still missed. Its next step is more slope at the
+taps or a first stage that switches on a faster edge, because more gate area also adds line
+load.

@@ -11,7 +11,8 @@ ramp dominates.
 
 Fix tried: the line inverters at l = 0.5u and twice the width (four times the gate area, the
 same beta ratio and threshold pattern). In the 30-receiver bench the sigma fell to 10.3 ps.
-In four mismatch samples of the whole row at tt the spread was 50.5, 24.4, 27.1 and 27.3 ps, and
-every tap gated at W = 30 in each sample, but one tap made no pulse at W = 0 in sample 2. The
+In four mismatch samples of the whole row at tt the spread was 50.5, 24.4, 27.1 and 27.3 ps
+(54.4, 41.3, 40.1 and 44.4 ps with the same seeds before), and every tap gated at W = 30 in each
+sample, but one tap made no pulse at W = 0 in sample 2. The
 receiver input is now 44.7 fF at input low (12.1 fF before), so the lines carry more load.
 The spread row under mismatch is still missed in one of four samples.

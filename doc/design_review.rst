@@ -124,6 +124,7 @@ runs of the first row. Figures quoted from runs are schematic figures.
        a missing pulse at W = 0 in two of them.
      - serious
      - The receivers' line inverters have four times the gate area. Four samples now give 24
-       to 50 ps, every tap gated at W = 30, and one tap without a pulse at W = 0 in one sample.
+       to 50 ps (40 to 54 ps before, same seeds), every tap gated at W = 30, and one tap
+       without a pulse at W = 0 in one sample.
        The spread is still missed in one sample (doc/mismatch_shares.rst).
      - Rows ``mc_width_match`` and ``mc_gated_taps_300ps``, four samples of the row at tt.

@@ -1,13 +1,15 @@
 # ---------------------------------------------------------------------------
 # Makefile   Auclane set-up, benches, tests and sign-off
 # ---------------------------------------------------------------------------
-CORNER ?= tt
-CODE   ?=
-PYTHON ?= python3
+CORNER     ?= tt
+CODE       ?=
+SCRATCH    ?= /tmp/auclane-shares
+SAMPLES    ?= 12
+PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-CONFIG := signoff/auclane.toml
+CONFIG     := signoff/auclane.toml
 
-.PHONY: setup test row startup startup_off mismatch segment taps tap_cin delay_law jitter crossings signoff lock clean plots
+.PHONY: setup test row startup startup_off mismatch segment taps tap_cin delay_law jitter code300 shares crossings signoff lock clean plots
 
 # ---- set-up ----------------------------------------------------------------
 setup:
@@ -38,6 +40,19 @@ startup startup_off segment taps tap_cin delay_law jitter: layout
 
 mismatch: layout
 	signoff sim $(CONFIG) mismatch --corner tt
+
+# Search the code nearest 300 ps at both ends of the mismatch bench and record it. Rerun
+# after any change to the delay path, then commit doc/code_300ps.txt.
+code300: layout
+	signoff sim $(CONFIG) code300 --corner tt --at vdd=1.08 --at temp=-20,85 -j 2 --out build/code300
+	$(PYTHON) benches/code_record.py build/code300 > build/code_300ps.txt
+	mv build/code_300ps.txt doc/code_300ps.txt
+	cat doc/code_300ps.txt
+
+# Mismatch bench with one block in mismatch at a time. The patched copies of the project go
+# to SCRATCH, which must lie outside it; the table goes to standard output.
+shares: layout
+	$(PYTHON) benches/mismatch_shares.py $(SCRATCH) --samples $(SAMPLES) --jobs 3
 
 # ---- crossings ---------------------------------------------------------------
 # Each block's shortest bench at the two crossing conditions of

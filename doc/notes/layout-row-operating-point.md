@@ -15,10 +15,11 @@ flag. The difference left is the split of XM1 to XM6 into single-finger units, w
 the path that gmin stepping takes through the self-biased loop. That this is the cause was
 not shown.
 
-Fix: none in the layout. A 2 us supply ramp from 0 V in place of the row bench's constant
-supply settled the drawn row at ss_cold to the same operating point (IBANK at 0.394 V) in a
-3 us transient of the row deck with GATE_IN held low. With that ramp's node voltages given as
-.nodeset lines, the row deck that signoff had written for ss_cold (25 MHz) ran in ngspice
-outside signoff and its post-processing gave a far-tap width of 219 ps at W = 0 and 4874 ps
-at W = 63, 81 ps of skew and all ten taps gated, with the drawn core extracted and the other
-blocks on their schematics. The row bench itself was not changed.
+Fix: none in the layout. The simulator option rshunt = 1e12 (a 1 pA per volt leak on every
+node), which the sign-off configuration carries for the schematic row as well
+(row-op-convergence.md), let the row bench at ss_cold with the drawn bias_ref and code_bank
+find its operating point by dynamic gmin stepping in both codes; it gave 230.9 ps at W = 0,
+5013 ps at W = 63, 72.0 ps of skew and all ten taps gated (`signoff sim` of the row bench at
+ss_cold, drawn bias_ref and code_bank, the rest schematic, before the receiver change). A 2 us
+supply ramp from 0 V had also settled the drawn row to the schematic's operating point
+(IBANK at 0.394 V) in a 3 us transient of the row deck with GATE_IN held low.

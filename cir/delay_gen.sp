@@ -68,16 +68,6 @@ XNBOF  GATE_E         test_en_buf    VSS            VSS  sg13_lv_nmos w=2u l=0.1
 XPRF   ring_dummy     back_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNRF   ring_dummy     back_fast      VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- fast branch wire estimates --------------------------------------------
-XCWFLA launch_fast    VSS            cparasitic c=2f
-XCWFLO loop_fast      VSS            cparasitic c=2f
-XCWFST fast0          VSS            cparasitic c=2f
-XCWFSE sense_fast     VSS            cparasitic c=2f
-XCWFSQ square_fast    VSS            cparasitic c=2f
-XCWFBA back_fast      VSS            cparasitic c=2f
-XCWFR  ring_dummy     VSS            cparasitic c=5f
-XCWFRB ring_fast      VSS            cparasitic c=2f
-
 * ---- delay branch bias -----------------------------------------------------
 XNDD   ICODE          ICODE          VSS            VSS  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
 XNMD   vbp_delay      ICODE          VSS            VSS  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
@@ -120,14 +110,5 @@ XNAOD  GATE_DELAY_E   back_delay     VSS            VSS  sg13_lv_nmos w=2u l=0.1
 XNBOD  GATE_DELAY_E   test_en_buf    VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPRD   RING_OUT       back_delay     VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNRD   RING_OUT       back_delay     VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ---- delay branch wire estimates -------------------------------------------
-XCWDLA launch_delay   VSS            cparasitic c=2f
-XCWDLO loop_delay     VSS            cparasitic c=2f
-XCWDST delay0         VSS            cparasitic c=2f
-XCWDSE sense_delay    VSS            cparasitic c=2f
-XCWDSQ square_delay   VSS            cparasitic c=2f
-XCWDBA back_delay     VSS            cparasitic c=2f
-XCWDRB ring_back      VSS            cparasitic c=2f
 
 .ends delay_gen

@@ -566,13 +566,15 @@ def code_bank():
 # RING_OUT or the fast branch's unloaded ring_dummy.
 # size          w     l     ng
 CELL_STARVE_P = (32.0, 0.5,  4)    # XMPS1, XMPS2
-CELL_INV_P    = (4.0,  0.13, 1)    # XMPI1, XMPI2
-CELL_INV_N    = (2.0,  0.13, 1)    # XMNI1, XMNI2
+CELL_INV_P    = (24.0, 0.13, 6)    # XMPI1, XMPI2
+CELL_INV_N    = (12.0, 0.13, 3)    # XMNI1, XMNI2
 CELL_STARVE_N = (13.6, 0.85, 4)    # XMNS1, XMNS2
 BIAS_DIODE_N  = (13.6, 0.85, 4)    # XNDF, XNMF, XNDD, XNMD
 BIAS_DIODE_P  = (32.0, 0.5,  4)    # XPDF, XPDD
-NAND_P        = (2.0,  0.13, 1)    # launch, loop and start NANDs
+NAND_P        = (2.0,  0.13, 1)    # launch and loop NANDs
 NAND_N        = (2.0,  0.13, 1)
+START_P       = (8.0,  0.13, 2)    # start NAND
+START_N       = (8.0,  0.13, 2)
 SENSE_P       = (2.0,  0.13, 1)    # XPSA, XPSB
 SENSE_N       = (1.0,  0.13, 1)    # XNSA, XNSB
 BACK_P        = (4.0,  0.13, 1)    # XPBK
@@ -590,7 +592,10 @@ TEST_1_N      = (0.5,  0.13, 1)    # XNTE1
 TEST_2_P      = (2.0,  0.13, 1)    # XPTE2
 TEST_2_N      = (1.0,  0.13, 1)    # XNTE2
 BIAS_CAP      = (20.0, 20.0)       # XCNF, XCPF, XCND, XCPD
-DELAY_CELLS   = 4
+
+# cell          input    output
+BRANCH_CELLS = (("width",  "start",  "cell_out"),    # XF1, XD1
+                ("return", "back",   "ret"))         # XFR, XDR
 
 # one delay_cell: ports IN OUT VBP VBN, other nets are its own
 DELAY_CELL = (
@@ -604,7 +609,8 @@ DELAY_CELL = (
     ("n", CELL_STARVE_N, "nstack2", "VBN", "VSS"),
 )
 
-# one branch around its cells; cell0 and cellN are the chain's ends
+# one branch around its cells; every name in BRANCH_CELLS is a cell's input
+# or output
 BRANCH = (
     ("n", BIAS_DIODE_N, "bias",     "bias",        "VSS"),
     ("n", BIAS_DIODE_N, "vbp",      "bias",        "VSS"),
@@ -614,15 +620,15 @@ BRANCH = (
     ("n", NAND_N,       "launch",   "test_en_n",   "launch_x"),
     ("n", NAND_N,       "launch_x", "gate_buf",    "VSS"),
     ("p", NAND_P,       "loop",     "loop_in",     "VDD"),
-    ("p", NAND_P,       "loop",     "back",        "VDD"),
+    ("p", NAND_P,       "loop",     "ret",         "VDD"),
     ("n", NAND_N,       "loop",     "loop_in",     "loop_x"),
-    ("n", NAND_N,       "loop_x",   "back",        "VSS"),
-    ("p", NAND_P,       "cell0",    "loop",        "VDD"),
-    ("p", NAND_P,       "cell0",    "launch",      "VDD"),
-    ("n", NAND_N,       "cell0",    "loop",        "start_x"),
-    ("n", NAND_N,       "start_x",  "launch",      "VSS"),
-    ("p", SENSE_P,      "sense",    "cellN",       "VDD"),
-    ("n", SENSE_N,      "sense",    "cellN",       "VSS"),
+    ("n", NAND_N,       "loop_x",   "ret",         "VSS"),
+    ("p", START_P,      "start",    "loop",        "VDD"),
+    ("p", START_P,      "start",    "launch",      "VDD"),
+    ("n", START_N,      "start",    "loop",        "start_x"),
+    ("n", START_N,      "start_x",  "launch",      "VSS"),
+    ("p", SENSE_P,      "sense",    "cell_out",    "VDD"),
+    ("n", SENSE_N,      "sense",    "cell_out",    "VSS"),
     ("p", SENSE_P,      "square",   "sense",       "VDD"),
     ("n", SENSE_N,      "square",   "sense",       "VSS"),
     ("p", BACK_P,       "back",     "square",      "VDD"),
@@ -676,10 +682,9 @@ def rows_by_kind(devices, rename=lambda net: net):
     return rows
 
 
-def cell_net(index):
-    ports = {"IN": f"cell{index - 1}", "OUT": f"cell{index}", "VBP": "vbp", "VBN": "bias",
-             "VDD": "VDD", "VSS": "VSS"}
-    return lambda net: ports.get(net, f"{net}{index}")
+def cell_net(name, source, output):
+    ports = {"IN": source, "OUT": output, "VBP": "vbp", "VBN": "bias", "VDD": "VDD", "VSS": "VSS"}
+    return lambda net: ports.get(net, f"{name}_{net}")
 
 
 def delay_gen():
@@ -689,13 +694,12 @@ def delay_gen():
 
     # one branch, drawn once
     branch = Block("delay_gen_branch", BRANCH_PORTS, parent=top)
-    last = f"cell{DELAY_CELLS}"
-    logic = rows_by_kind(BRANCH, lambda net: last if net == "cellN" else net)
+    logic = rows_by_kind(BRANCH)
     place_row(branch, "n", logic["n"], ties=True)
     place_row(branch, "p", logic["p"], ties=True)
     cells = {"n": [], "p": []}
-    for index in range(1, DELAY_CELLS + 1):
-        rows = rows_by_kind(DELAY_CELL, cell_net(index))
+    for name, source, output in BRANCH_CELLS:
+        rows = rows_by_kind(DELAY_CELL, cell_net(name, source, output))
         cells["n"] += rows["n"]
         cells["p"] += rows["p"]
     place_row(branch, "n", cells["n"], ties=True)

@@ -563,7 +563,9 @@ def code_bank():
 # branch's nets are named for the branch, and the top level joins them on
 # Metal4: loop_in is VSS in the fast branch and test_en_buf in the delayed
 # one, bias is IFIX or ICODE, out is GATE_E or GATE_DELAY_E, and ring is
-# RING_OUT or the fast branch's unloaded ring_dummy.
+# RING_OUT or the fast branch's unloaded ring_dummy. The width cell and the
+# ring's return cell share the branch's cell rows, so the fast branch's twin
+# of the return cell lies mirrored opposite the delayed branch's.
 # size          w     l     ng
 CELL_STARVE_P = (32.0, 0.5,  4)    # XMPS1, XMPS2
 CELL_INV_P    = (24.0, 0.13, 6)    # XMPI1, XMPI2
@@ -573,8 +575,8 @@ BIAS_DIODE_N  = (13.6, 0.85, 4)    # XNDF, XNMF, XNDD, XNMD
 BIAS_DIODE_P  = (32.0, 0.5,  4)    # XPDF, XPDD
 NAND_P        = (2.0,  0.13, 1)    # launch and loop NANDs
 NAND_N        = (2.0,  0.13, 1)
-START_P       = (8.0,  0.13, 2)    # start NAND
-START_N       = (8.0,  0.13, 2)
+START_NAND_P  = (8.0,  0.13, 2)    # start NAND
+START_NAND_N  = (8.0,  0.13, 2)
 SENSE_P       = (2.0,  0.13, 1)    # XPSA, XPSB
 SENSE_N       = (1.0,  0.13, 1)    # XNSA, XNSB
 BACK_P        = (4.0,  0.13, 1)    # XPBK
@@ -623,10 +625,10 @@ BRANCH = (
     ("p", NAND_P,       "loop",     "ret",         "VDD"),
     ("n", NAND_N,       "loop",     "loop_in",     "loop_x"),
     ("n", NAND_N,       "loop_x",   "ret",         "VSS"),
-    ("p", START_P,      "start",    "loop",        "VDD"),
-    ("p", START_P,      "start",    "launch",      "VDD"),
-    ("n", START_N,      "start",    "loop",        "start_x"),
-    ("n", START_N,      "start_x",  "launch",      "VSS"),
+    ("p", START_NAND_P, "start",    "loop",        "VDD"),
+    ("p", START_NAND_P, "start",    "launch",      "VDD"),
+    ("n", START_NAND_N, "start",    "loop",        "start_x"),
+    ("n", START_NAND_N, "start_x",  "launch",      "VSS"),
     ("p", SENSE_P,      "sense",    "cell_out",    "VDD"),
     ("n", SENSE_N,      "sense",    "cell_out",    "VSS"),
     ("p", SENSE_P,      "square",   "sense",       "VDD"),

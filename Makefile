@@ -60,7 +60,7 @@ shares: layout
 CROSSING_BENCHES ?= startup startup_off delay_law taps row
 
 crossings: layout
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_hv,ff_hot_lv --out build/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_hv,ff_hot_lv --samples 0 -j 6 --out build/crossings
 
 # ---- sign-off --------------------------------------------------------------
 signoff: layout

@@ -3,6 +3,7 @@ Auclane delay law: short widths against the test ring's period step
 * delay_law.sp   Delay generator widths and ring periods, one corner
 * ---------------------------------------------------------------------------
 .include $ROOT/cir/delay_gen.sp
+.include $ROOT/cir/row_core.sp
 
 .param wcode    = 0
 .param ring     = 0
@@ -31,42 +32,25 @@ Rw4  w4s w4 50
 Vw5  w5s 0 {vdd * (floor(wcode / 32) - 2 * floor(wcode / 64))}
 Rw5  w5s w5 50
 
-* ---- bias and delay generator --------------------------------------------------
-XREF   vdd 0 ibank ifloor                                     bias_ref
-XBANK  vdd 0 ibank w0 w1 w2 w3 w4 w5 icode ifix               code_bank
-XSLEW  vdd 0 ifloor islew_g islew_gd                          slew_bias
-XDLY   vdd 0 gate_in icode ifix test_en gate_e gate_delay_e ring_out  delay_gen
-
-* ---- block-to-block wires, as in the row ------------------------------------------
-XCW1   ibank        0  cparasitic c=20f
-XCW2   ifloor       0  cparasitic c=20f
-XCW3   icode        0  cparasitic c=20f
-XCW4   ifix         0  cparasitic c=20f
-XCW5   islew_g      0  cparasitic c=20f
-XCW6   islew_gd     0  cparasitic c=20f
-XCW7   gate_e       0  cparasitic c=5f
-XCW8   gate_delay_e 0  cparasitic c=5f
-
-* ---- loads ---------------------------------------------------------------------
-* Each driver carries its whole line and ten tap inputs as one capacitor. RING_OUT
-* feeds the test controller's first flip-flop.
-.param c_row = '10 * (k_wire * (ca_tm2 * w_line * 1e6 + 2 * cf_tm2) * l_seg * 1e6 + (floor(l_seg / pitch) - 1) * c_pixel) + 10 * 12f'
-XDRVG  vdd 0 gate_e       line_g islew_g                      row_driver
-XDRVD  vdd 0 gate_delay_e line_d islew_gd                     row_driver
+* ---- row core and loads -----------------------------------------------------------
+* Each driver carries its whole line and ten tap inputs (50 fF each, tap_cin bench)
+* as one capacitor. RING_OUT feeds the test controller's first flip-flop.
+.param c_row = '10 * (k_wire * (ca_tm2 * w_line * 1e6 + 2 * cf_tm2) * l_seg * 1e6 + (floor(l_seg / pitch) - 1) * c_pixel) + 10 * 50f'
+XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out line_g line_d  row_core
 XCLG   line_g   0 cparasitic c='c_row'
 XCLD   line_d   0 cparasitic c='c_row'
 XCRING ring_out 0 cparasitic c=5f
 
 .control
-save v(gate_e) v(gate_delay_e) v(ring_out)
+save v(xcore.gate_e) v(xcore.gate_delay_e) v(ring_out)
 let half = 0.5 * vsupply
 
 * ---- width at W = 0 -------------------------------------------------------------
 tran 2p 8n 0 10p
 let t_fast = -1
 let t_delay = -1
-meas tran t_fast when v(gate_e) = $&half rise=1
-meas tran t_delay when v(gate_delay_e) = $&half rise=1
+meas tran t_fast when v(xcore.gate_e) = $&half rise=1
+meas tran t_delay when v(xcore.gate_delay_e) = $&half rise=1
 if t_fast lt 0 | t_delay lt 0
   echo "delay_law: no edge at W = 0"
   quit 1
@@ -79,8 +63,8 @@ reset
 tran 2p 10n 0 10p
 let t_fast = -1
 let t_delay = -1
-meas tran t_fast when v(gate_e) = $&half rise=1
-meas tran t_delay when v(gate_delay_e) = $&half rise=1
+meas tran t_fast when v(xcore.gate_e) = $&half rise=1
+meas tran t_delay when v(xcore.gate_delay_e) = $&half rise=1
 if t_fast lt 0 | t_delay lt 0
   echo "delay_law: no edge at the 300 ps code"
   quit 1

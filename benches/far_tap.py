@@ -19,7 +19,6 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CIRCUIT = """
 .include {root}/cir/tap_sizes.sp
 .include {root}/cir/row_segment.sp
-.include {root}/cir/delay_gen.sp
 .include {root}/cir/row_core.sp
 
 Vdd    vdd   0 pwl(0 0 {ramp_start} 0 {ramp_end} {{vdd}})

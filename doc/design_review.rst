@@ -12,7 +12,7 @@ Auclane design review of the plan
 The plan was reviewed against the specification before any circuit existed, by working
 concrete cases through it at the worst corner. The table below lists each fault with its
 failing case, its severity, the fix taken into the plan or the circuit, and the test or run
-that covers it. Rows R10 and R11 come from a second reading of the plan, and R12 and R13 from
+that covers it. Rows R10 and R11 come from a second reading of the plan, and R12 to R16 from
 runs of the first row. Figures quoted from runs are schematic figures.
 
 .. list-table::
@@ -132,3 +132,107 @@ runs of the first row. Figures quoted from runs are schematic figures.
        without a pulse at W = 0 in one sample.
        The spread is still missed in one sample (doc/mismatch_shares.rst).
      - Rows ``mc_width_match`` and ``mc_gated_taps_300ps``, four samples of the row at tt.
+   * - R14
+     - The drawn tap loads each line with far more than a modelled pixel's 2 fF, so a row in
+       which every pixel carries the receiver has a slower slope, more line lag and more
+       spread than the row bench shows.
+     - moderate
+     - The tap_cin bench measures the receiver's input at 100 MHz with the line low. The
+       larger receivers of R13 raised it from 13.1 fF to 49.7 fF at tt (48.0 to 51.2 fF over
+       the corners, schematic). The datasheet states it, and the whole row is also run with
+       every pixel at 50 fF.
+     - Bench ``tap_cin``; rows ``pixel_rx_gated_taps``, ``pixel_rx_skew`` and
+       ``pixel_rx_width_match``, the row at tt with c_pixel = 50 fF.
+   * - R15
+     - The far taps fired 81 ps early at ss_cold and 22 ps early at ff_cold, because the line
+       follows aluminium (+3530 ppm/K) while the ramp was set over an rppd (+170 ppm/K).
+     - moderate
+     - The slew bias resistor is the kit's rsil (+3100 ppm/K), eight 179 um bars in series.
+       On the schematic it brought ss_cold to 72 ps and ff_cold to 15 ps. The 60 ps design
+       target is still missed at ss_cold, where most of the over-compensation comes from the
+       replica at 1.08 V and -20 C (note on the cold corners).
+     - Row ``skew`` at the five corners; own row ``skew_target`` (60 ps), listed in
+       signoff/pending.
+   * - R16
+     - At a fixed code the width is 1.87 times longer at -20 C than at 85 C (tt, 1.08 V),
+       because the beta multiplier's current rises with temperature.
+     - moderate
+     - Stated in the datasheet with the recalibration of the code table through the test
+       mode. A temperature-flat width is later work.
+     - Not built yet: the datasheet and the test mode are listed in signoff/pending.
+
+2. Review of the one-cell delay generator
+==========================================
+
+The delay generator was changed to one strong-input delay cell a branch, with a second cell in
+the ring's return path. The change was reviewed against the specification and the changed
+plan alone, by hand calculation and small decks of bare cells with ideal bias currents. The
+table lists what that review found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R17
+     - A tester procedure that adds the typical path offset (about 57 ps of the 154 ps W = 0
+       width) as a fixed term predicts +14 % at ff_hot and -12 % at ss_cold, because the
+       offset scales with the corner like the rest of the width.
+     - serious
+     - The procedure scales the whole typical width-code curve, offset included, by the
+       ratio of the measured to the modelled period step. That gives +1.3 % and -1.1 % on
+       the same figures.
+     - Not built yet: the tester bench at the five corners and a pytest case whose offset
+       scales with the corner (signoff/pending).
+   * - R18
+     - The delay-law ratios miss the 5 % band at ff_cold (+5.7 % and +5.9 % on the schematic),
+       and in a bare cell they move with the absolute current (+2.4 % at 1.2 uA and -4.5 %
+       at 3.2 uA a unit), so a crossing of fast, hot transistors with low reference current
+       gave about +11 %.
+     - moderate
+     - No fix in this design. The rows stay listed with their figures, and the crossings are
+       run.
+     - Rows ``delay_law_ratio_short`` and ``delay_law_ratio_300``; the delay_law bench in
+       the crossing runs (doc/crossings.rst).
+   * - R19
+     - A return-cell twin that shares the delayed branch's bias would kick VBP and VBN while
+       the delayed cell ramps (a bare-cell deck moved W = 63 by -7 %), and the ring, with the
+       fast branch idle, cannot see it.
+     - moderate
+     - None needed in this design. The fast branch's twin is starved from IFIX through the
+       fast branch's own diode pair, and the delayed branch's return cell switches only
+       after the delayed edge has left its cell. Each bias node carries 600 fF of MIM
+       decoupling. A run with the fast branch idle against switching was not made.
+     - The delay_law bench, which measures the widths with both branches switching.
+   * - R20
+     - The W = 0 far-tap width misses the 150 ps target at tt (154 ps on the schematic), and
+       extraction could push the worst corner towards 300 ps.
+     - minor
+     - None in the circuit. The width is judged on the extracted core.
+     - Row ``width_short`` with the drawn delay_gen; row ``gate_width_short`` of
+       signoff/delay_gen.toml.
+   * - R21
+     - Jitter at W = 63 from the starved stages' integrated current noise is about 7 ps at
+       tt, above the 5 ps stretch figure, and a single .noise figure does not name its code.
+     - minor
+     - The jitter estimate is printed for W = 63 and labelled as one. Figures at W = 0 and at
+       the 300 ps code come with the model.
+     - Stretch row ``jitter``, listed in signoff/pending.
+   * - R22
+     - The fast branch's bias leg at ss_cold, 1.08 V, with the reference 60 % high (285 uA)
+       leaves about 47 mV to spare on its NMOS mirror, against 100 mV in the budget.
+     - minor
+     - Not mended. A DC headroom row on the delay generator's bias is not built yet.
+     - Listed in signoff/pending.
+   * - R23
+     - The tester's ring after reset needs 96 to 128 ring periods a code, which with the
+       reference, bank, both branches and the controller passes the 2 CPU-minute bound of one
+       run.
+     - minor
+     - The tester bench will run W = 62 and 63 as separate jobs from the operating point,
+       with its CPU time recorded.
+     - Not built yet: the tester bench (signoff/pending).

@@ -35,10 +35,12 @@ GPIX1..10     output     pixel gate at taps 1 (near) to 10 (far)
 ===============
 
 A tap forms its gate while GATE is still high, so GATE_IN must stay high until every tap's
-gate has ended, and low until both lines have fallen. The limits below hold for every code at
-every corner. They are checked by the rows ``gate_high_margin`` and ``gate_min_times_taps`` of
-the sign-off configuration, which run the whole row on the schematic with GATE_IN high and low
-for 10 ns each (50 MHz) at the five corners.
+gate has ended, and low until both lines have fallen. The limits below are checked by the rows
+``gate_high_margin`` and ``gate_min_times_taps`` of the sign-off configuration, which run the
+whole row (drawn core extracted, the rest schematic) with GATE_IN high and low for 10 ns each
+(50 MHz) at the five corners. Every tap gates at every corner. The high time holds for every
+code at four corners, but at ss_cold the W = 63 gate (5578 ps) ends 129 ps after GATE_IN falls,
+so the widest codes at ss_cold are not met at 10 ns (listed in signoff/pending).
 
 ======================================  =========  =====
 Parameter                               Minimum    Unit

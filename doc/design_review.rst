@@ -140,9 +140,11 @@ runs of the first row. Figures quoted from runs are schematic figures.
      - The tap_cin bench measures the receiver's input at 100 MHz with the line low. The
        larger receivers of R13 raised it from 13.1 fF to 49.7 fF at tt (48.0 to 51.2 fF over
        the corners, schematic). The datasheet states it, and the whole row is also run with
-       every pixel at 50 fF.
+       every pixel at 50 fF. At tt all taps gate with 48 ps of skew, but at the crossings the
+       same load gave 147 ps (ss_cold_hv) and 370 ps (ff_hot_lv) of skew (doc/crossings.rst).
      - Bench ``tap_cin``; rows ``pixel_rx_gated_taps``, ``pixel_rx_skew`` and
-       ``pixel_rx_width_match``, the row at tt with c_pixel = 50 fF.
+       ``pixel_rx_width_match``, the row at tt with c_pixel = 50 fF. The crossing figures are
+       listed in signoff/pending.
    * - R15
      - The far taps fired 81 ps early at ss_cold and 22 ps early at ff_cold, because the line
        follows aluminium (+3530 ppm/K) while the ramp was set over an rppd (+170 ppm/K).

@@ -33,55 +33,97 @@ Every bias current comes from one reference. The blocks are hand-written SPICE s
 
 ## 2. Results
 
-The table gives the row's figures on the schematic (transistors, kit models, estimated wire
-loads) from the `signoff run signoff/auclane.toml` of `.ci/run` in a clean clone on
-2026-12-20, at each of the five locked corners. Nothing is drawn yet, so no figure comes from
-an extracted layout. The limits are the specification's.
+The table gives the row's figures from the `signoff run signoff/auclane.toml` of `.ci/run` in a
+clean clone on 2026-12-20, at each of the five locked corners. The reference, the code bank and
+the delay generator are simulated from their drawn layouts (extracted netlists, `layout/core.py`);
+the slew bias, the drivers, the lines and the taps are schematics with estimated wire loads.
+The limits are the specification's.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Far-tap width, W = 0 (ps) | at most 300 | 104 | 194 | 117 | 94 | 55 |
-| Far-tap width, W = 63 (ps) | at least 1000 | 2561 | 4190 | 2396 | 2816 | 2076 |
-| Leading-edge skew, 10 taps (ps) | at most 100 | 7.1 | 81.1 | 8.6 | 22.3 | 4.0 |
-| Width spread, 10 taps (ps) | at most 30 | 0.20 | 0.41 | 0.41 | 0.41 | 0.17 |
+| Far-tap width, W = 0 (ps) | at most 300 | 164.6 | 253.8 | 192.8 | 147.5 | 119.7 |
+| Far-tap width, W = 63 (ps) | at least 1000 | 3743 | 5653 | 3674 | 3617 | 2746 |
+| Leading-edge skew, 10 taps (ps) | at most 100 | 13.4 | 74.4 | 15.2 | 22.9 | 18.9 |
+| Width spread, 10 taps (ps) | at most 30 | 0.28 | 0.29 | 0.24 | 0.40 | 0.54 |
 | Taps gated, fewest of both codes | 10 | 10 | 10 | 10 | 10 | 10 |
 | Reference settling after the ramp (ns) | at most 1000 | 0 | 0 | 0 | 0 | 0 |
-| Last tap's pulse end before GATE_IN falls, 10 ns high and low (ps) | at least 0 | 5151 | 1111 | 4013 | 5621 | 6480 |
-| Taps gated at 10 ns high and low, both codes | 10 | 10 | 10 | 10 | 10 | 10 |
+| Reference start from the held-off state (ns) | own, at most 1000 | 65.3 | 37.0 | 12.2 | 88.0 | 61.3 |
+| Last tap's pulse end before GATE_IN falls, 10 ns high and low (ps) | own, at least 0 | 3678 | -129 | 2460 | 4466 | 5495 |
+| Delay-law ratio at W = 0, within 5 % of tt | own, 0.0569 to 0.0629 | 0.0599 | 0.0628 | 0.0596 | 0.0631 | 0.0605 |
+| Delay-law ratio at W = 17, within 5 % of tt | own, 0.1435 to 0.1586 | 0.1510 | 0.1564 | 0.1479 | 0.1597 | 0.1531 |
 
-The row draws 1.52 mW at tt, 1.2 V and 25 MHz gating (limit 4 mW). In the 40-run mismatch
-bench at 1.08 V the width at the 300 ps code (W = 30, 307 ps at tt in `make row CODE=30`) stays within -19.0 % to
-+11.2 % of the mismatch-free run at -20 C (sigma 7.5 %) and within -19.4 % to +18.1 % at 85 C
-(sigma 9.4 %), against the limit of 25 %. Every run starts. At 50 MHz the widths hold at both
-slow corners (194 ps and 2418 ps at worst). A 1.3 mm line segment measures 7.15 ohm and
-340 fF at tt, and the residual coupling through the shield is 1.1 % of the line capacitance.
-The far-tap jitter at W = 63, an estimate from .noise of each stage at its crossing, is
-4.3 ps rms at tt, 2.8 to 5.0 ps at four corners and 7.7 ps at ss_cold, where it misses the
-5 ps stretch goal; the delayed branch's starved cells dominate. All of these come from the schematic.
+The row draws 1.58 mW at tt, 1.2 V and 25 MHz gating (limit 4 mW).
+
+Mismatch at the 300 ps code is run at tt, 1.08 V, with the code nearest 300 ps at each end taken
+from the recorded search in `doc/code_300ps.txt` (W = 10, 300.2 ps, at -20 C and W = 19,
+303.0 ps, at 85 C, made by `make code300` with the drawn core). In the 40-run mismatch bench the width at that code
+stays within -13.4 % to +15.6 % of the mismatch-free run at -20 C (sigma 7.1 %) and within
+-9.6 % to +10.1 % at 85 C (sigma 5.1 %), against the limit of 25 %, and every run starts. The
+design aim of a sigma under 6 % is met at 85 C only.
+The share of each block is in `doc/mismatch_shares.rst`; the receivers' line inverters were
+given four times their gate area for it, which raised the receiver's input to 49.7 fF at tt
+(`tap_cin` bench). With every pixel loading the lines like a receiver (c_pixel = 50 fF) the
+row at tt still gates every tap, with 48 ps of skew and 0.70 ps of width spread (`signoff sim` of the row bench at tt with c_pixel at 50 fF).
+
+The delay generator has one strong-input delay cell a branch and a second cell in the ring's
+return path, so that the widths at W = 0 and at the 300 ps code keep their ratio to the test
+ring's period step over the corners (`delay_law` bench). The ratio still leaves its 5 % band at
+ff_cold. The far-tap jitter is a .noise estimate at W = 63 and misses the 5 ps stretch goal
+(5.6 ps at tt, 3.7 to 9.1 ps over the corners, worst at ss_cold). The skew stays under the 100 ps limit at every corner but misses the 60 ps design
+target at ss_cold. The same benches at the two crossing conditions are in `doc/crossings.rst`.
 
 The plot below shows taps 1, 5 and 10 at both end codes at tt, one period after steady state.
-It is made by `doc/plot_row.py` from the tt run folder of the same sign-off run, and the three
-taps lie on top of each other.
+It was made by `doc/plot_row.py` from the tt run folder of the sign-off run of the first row,
+before the delay generator and the receivers were changed, and is kept as a picture of the
+tap waveforms only.
 
 ![Tap outputs at tt](doc/row_tt.png)
 
 The rows that are not met or not built yet (tester procedure, model, test logic and its flow,
-the drawn core and the planted faults) are listed with their reasons in
+two planted faults, the datasheet and the own rows above) are listed with their reasons in
 `signoff/pending`, which CI prints.
+
+### Drawn core
+
+One klayout.db script, `layout/core.py`, draws the three core blocks with the kit's PCells and
+writes their GDS to `build/gds/` (`make layout`). Each has its own sign-off configuration
+(`signoff/bias_ref.toml`, `signoff/code_bank.toml`, `signoff/delay_gen.toml`) with zero DRC
+errors, an LVS match and one row on the block alone at the five corners. The figures below come
+from the same clean-clone CI run.
+
+| Block | Size (um) | Area (um^2) | DRC errors | LVS | Extracted wiring (fF) | Own row |
+|---|---|---|---|---|---|---|
+| bias_ref | 74.5 x 37.2 | 2771 | 0 | match | 169.0 | IBANK 6.77 to 15.71 uA (limit 6 to 16 uA) |
+| code_bank | 56.2 x 171.7 | 9618 | 0 | match | 682.1 | ICODE(W = 0) / ICODE(W = 63) 8.79 to 8.87 (limit 8.70 to 9.05) |
+| delay_gen | 99.8 x 118.7 | 11842 | 0 | match | 630.3 | GATE_E to GATE_DELAY_E at W = 0, 79.2 to 161.4 ps (limit 300 ps) |
+
+bias_ref's 1:4 NMOS pair and its PMOS mirror are common-centroid rows with dummies at both
+ends. The bank's 165 mirror units form one 11 by 15 common-centroid array inside a ring of
+dummies, with every group's centroid at the array centre. delay_gen is one branch drawn once
+and placed twice, mirrored about the block's vertical axis. The pictures are made by
+`doc/plot_layout.py` from the GDS.
+
+![bias_ref](doc/layout_bias_ref.png) ![code_bank](doc/layout_code_bank.png)
+![delay_gen](doc/layout_delay_gen.png)
 
 ## 3. Setting up and running
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the sign-off command that judges every bench against the
-locked limits. Two commands set up a fresh machine and run the work:
+`requirements.txt`, a Python with the klayout module for the layout script (`PYTHON_EXE`,
+default `/opt/eda/bin/python3`), and `signoff`, the sign-off command that judges every bench
+against the locked limits. Two commands set up a fresh machine and run the work:
 
 ```
 make setup row      # the whole row at typical: both end codes, all ten taps
 make setup test     # the measurement scripts' tests
 ```
 
-`make row CORNER=ss_cold` runs another locked corner, and `make row CODE=30` adds one width
-code (0 to 63) to the two end codes. An unknown corner or code stops with an error.
+Every bench target draws the core first (`make layout`), because the benches simulate its
+extracted netlists. `make row CORNER=ss_cold` runs another locked corner, and
+`make row CODE=17` adds one width code (0 to 63) to the two end codes. An unknown corner or
+code stops with an error. `make code300` reruns the search for the 300 ps codes of the
+mismatch bench, `make shares SCRATCH=folder` the mismatch share of each block, and
+`make crossings` the block benches at the two crossing conditions.
 `make signoff` runs the whole sign-off. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -89,12 +131,13 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 | Folder | Contents |
 |---|---|
-| `cir/` | one block a file, `tap_sizes.sp` with the ten receiver sizes, and the top level `row.sp` |
-| `benches/` | ngspice decks, the row bench's post-processing and the mismatch command bench |
+| `cir/` | one block a file, `tap_sizes.sp` with the ten receiver sizes, `row_core.sp` (bias, delay generator and drivers) and the top level `row.sp` |
+| `layout/` | `core.py`, the klayout.db script that draws bias_ref, code_bank and delay_gen |
+| `benches/` | ngspice decks, the row bench's post-processing, the command benches and the crossing conditions |
 | `auclane/` | measurement scripts that turn waveforms into figures |
-| `tests/` | pytest tests of the measurement scripts |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
-| `doc/` | the datasheet, the design review table, notes on design failures, and the plot script |
+| `tests/` | pytest tests of the measurement scripts, and `faults/` with the planted faults as patches |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, one configuration for each drawn block, and `pending` |
+| `doc/` | the datasheet, the design review table, the mismatch shares, the crossing runs, notes on design failures, and the plot scripts |
 
 ## 5. Run time
 

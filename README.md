@@ -79,9 +79,12 @@ tap waveforms only.
 
 ![Tap outputs at tt](doc/row_tt.png)
 
-The rows that are not met or not built yet (tester procedure, model, test logic and its flow,
-two planted faults, the datasheet and the own rows above) are listed with their reasons in
-`signoff/pending`, which CI prints.
+Under mismatch at tt (four samples of the whole row) every tap gates at the 300 ps code, and
+the width spread between taps is 17.0 to 30.9 ps, over the 30 ps limit in one sample. The
+rows that are not met or not built yet (tester procedure, model, test logic and its flow, two
+planted faults, the datasheet, the GATE_IN high margin at ss_cold and the own rows above) are
+listed with their reasons in `signoff/pending`, which CI prints. Its last line is SIGNOFF OPEN
+while any row is listed.
 
 ### Drawn core
 
@@ -94,7 +97,7 @@ from the same clean-clone CI run.
 | Block | Size (um) | Area (um^2) | DRC errors | LVS | Extracted wiring (fF) | Own row |
 |---|---|---|---|---|---|---|
 | bias_ref | 74.5 x 37.2 | 2771 | 0 | match | 169.0 | IBANK 6.77 to 15.71 uA (limit 6 to 16 uA) |
-| code_bank | 56.2 x 171.7 | 9618 | 0 | match | 682.1 | ICODE(W = 0) / ICODE(W = 63) 8.79 to 8.87 (limit 8.70 to 9.05) |
+| code_bank | 56.2 x 171.7 | 9658 | 0 | match | 682.1 | ICODE(W = 0) / ICODE(W = 63) 8.79 to 8.87 (limit 8.70 to 9.05) |
 | delay_gen | 99.8 x 118.7 | 11842 | 0 | match | 630.3 | GATE_E to GATE_DELAY_E at W = 0, 79.2 to 161.4 ps (limit 300 ps) |
 
 bias_ref's 1:4 NMOS pair and its PMOS mirror are common-centroid rows with dummies at both
@@ -141,9 +144,11 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 ## 5. Run time
 
-One whole-row run of the row bench at tt (both end codes, two gating periods each) took 285
-CPU-seconds, 2.4 CPU-minutes a code, measured with `/usr/bin/time` on the deck that signoff
-wrote. That is above the 2 CPU-minutes a run at which the plan moves the tester's W = 0 and
-W = 63 runs to the lumped far-tap circuit. The sign-off's spec check took 14 minutes on
-8 cores in the clean-clone run that made the table (21 minutes in an earlier run that shared
-the machine), most of it the 80 mismatch samples and ten whole-row runs.
+The clean-clone run of `.ci/run` that made the tables took about 75 minutes on 8 cores, of
+which the spec check of `signoff/auclane.toml` took 70 minutes (4223 s); the crossing runs
+shared the machine for its first 25 minutes. That is far over the 30-minute aim. The extracted
+core roughly doubles each whole-row run, to about 15 minutes of wall time a corner with eight
+runs sharing the cores, and the sign-off now runs 15 whole-row jobs (five corners at 25 MHz and
+at 50 MHz, four mismatch samples with three codes, and the row with every pixel at the
+receiver's input) and 160 far-tap runs for the mismatch rows. The three block configurations
+take under two minutes each.

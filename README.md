@@ -63,7 +63,8 @@ design aim of a sigma under 6 % is met at 85 C only.
 The share of each block is in `doc/mismatch_shares.rst`; the receivers' line inverters were
 given four times their gate area for it, which raised the receiver's input to 49.7 fF at tt
 (`tap_cin` bench). With every pixel loading the lines like a receiver (c_pixel = 50 fF) the
-row at tt still gates every tap, with 48 ps of skew and 0.70 ps of width spread (`signoff sim` of the row bench at tt with c_pixel at 50 fF).
+row at tt still gates every tap, with 48 ps of skew and 0.70 ps of width spread (rows
+`pixel_rx_gated_taps`, `pixel_rx_skew` and `pixel_rx_width_match`).
 
 The delay generator has one strong-input delay cell a branch and a second cell in the ring's
 return path, so that the widths at W = 0 and at the 300 ps code keep their ratio to the test

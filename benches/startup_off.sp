@@ -29,7 +29,7 @@ XCD    d0 0 cparasitic c=3.4p
 
 .control
 option method=gear reltol=1e-4
-save v(xcore.xref.degen) v(xcore.xref.gate_n)
+save v(xcore.xref.degen)
 tran 0.2n 4u 0 1n
 
 * ---- time to within 10 % of the final current -------------------------------

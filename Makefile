@@ -25,15 +25,22 @@ test:
 
 # ---- benches ---------------------------------------------------------------
 # Every bench simulates the drawn blocks from their GDS, so each needs the layout.
-# CODE adds one width code between 0 and 63 to the row's two end codes.
+
+# The main job: the whole row at CORNER with both end codes, in one run at the nominal
+# gating rate and pixel load. The rows that other conditions and the mismatch samples
+# judge are left to make signoff, so signoff's own exit status does not stop the target,
+# and row_report.py fails when the figures are missing. CODE adds one width code, 0 to 63.
+ROW_OUT ?= build/row
 row: layout
 	@if [ -n "$(CODE)" ]; then \
-	  case "$(CODE)" in ''|*[!0-9]*) echo "row: CODE must be a whole number from 0 to 63, not '$(CODE)'" >&2; exit 2;; esac; \
+	  case "$(CODE)" in *[!0-9]*) echo "row: CODE must be a whole number from 0 to 63, not '$(CODE)'" >&2; exit 2;; esac; \
 	  if [ "$(CODE)" -gt 63 ]; then echo "row: CODE must be from 0 to 63, not $(CODE)" >&2; exit 2; fi; \
-	  signoff sim $(CONFIG) row --corner $(CORNER) --at code_extra=$(CODE); \
-	else \
-	  signoff sim $(CONFIG) row --corner $(CORNER); \
 	fi
+	@echo "row: the whole row at $(CORNER), width codes 0 and 63$(if $(CODE), and $(CODE)), ten taps:"
+	@echo "row: one ngspice run of about $(if $(CODE),2,1.5) CPU-minutes; its log is $(ROW_OUT).log"
+	@signoff sim $(CONFIG) row --corner $(CORNER) --samples 0 --at fgate=25e6 --at c_pixel=2e-15 \
+	  $(if $(CODE),--at code_extra=$(CODE)) --out $(ROW_OUT) > $(ROW_OUT).log 2>&1 || true
+	@$(PYTHON) benches/row_report.py $(ROW_OUT)
 
 startup startup_off segment taps tap_cin delay_law jitter model: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -67,7 +74,7 @@ shares: layout
 
 # ---- test logic ----------------------------------------------------------------
 # The Icarus benches and the OpenROAD flow have no corner. ring_cosim runs the drawn
-# ring at tt with test_ctrl acting through d_cosim (about half an hour of CPU).
+# ring at tt with test_ctrl acting through d_cosim (about 4 CPU-minutes).
 logic flow:
 	signoff sim $(CONFIG) $@
 
@@ -93,10 +100,27 @@ clean:
 	rm -rf build spec
 
 # ---- layout ----------------------------------------------------------------
-# PYTHON_EXE must be a Python with the klayout module.
+# PYTHON_EXE must be a Python with the klayout module. The benches simulate the drawn
+# blocks from build/merged, Magic's netlists with their parallel fingers merged. In
+# delay_gen each group stays one finger with m copies, because the kit's model gives a
+# device of several fingers less gate capacitance (doc/notes/layout-merged-delay-fingers.md).
+# A block whose layout does not match its schematic gets no merged netlist, so every bench
+# that needs it stops, while make layout goes on and signoff run reports the mismatch.
+MERGED := bias_ref code_bank
+COPIED := delay_gen
+
 .PHONY: layout
 layout:
 	$(PYTHON_EXE) layout/core.py
+	@for cell in $(MERGED) $(COPIED); do \
+	  rm -f build/merged/$$cell.spice; \
+	  case " $(COPIED) " in *" $$cell "*) form=--copies;; *) form=;; esac; \
+	  if signoff extract signoff/$$cell.toml $$cell -D merged= --out build/extract/$$cell; then \
+	    $(PYTHON) layout/merge_extracted.py $$cell $$form || exit 1; \
+	  else \
+	    echo "layout: $$cell was not extracted, so it has no merged netlist" >&2; \
+	  fi; \
+	done
 
 # ---- plots -----------------------------------------------------------------
 # Needs the tt run folder of a whole sign-off run (make signoff).

@@ -57,15 +57,30 @@ def slope_at(time, value, level, span, edge="rise"):
     raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
 
 
+def first_stage_delays(time, stage_in, stage_mid, vdd):
+    """Half-supply delays of a cell's first stage for one rising and the next falling input.
+
+    A rising input is pulled down through the NMOS starving device and a falling one up
+    through the PMOS, both timed from the sharp input edge.
+    """
+    half = vdd / 2
+    rise_in = first_crossing(time, stage_in, half, "rise")
+    mid_fall = first_crossing(time, stage_mid, half, "fall", after=rise_in)
+    fall_in = first_crossing(time, stage_in, half, "fall", after=mid_fall)
+    mid_rise = first_crossing(time, stage_mid, half, "rise", after=fall_in)
+    return {"nmos_first": mid_fall - rise_in, "pmos_first": mid_rise - fall_in}
+
+
 def stage_delays(time, stage_in, stage_mid, stage_out, vdd):
     """Half-supply delays of a two-stage cell for one rising and the next falling input.
 
     A rising input is pulled through the first stage's NMOS and the second stage's
     PMOS, a falling one through the other two, so the result is keyed by the
     starving device of each transition. The first stage is timed from the sharp
-    input edge. The second stage is the rest of the cell's delay, and is zero where
-    it switches before the first stage's output crosses half supply, which happens
-    when one starving device is much weaker than the other.
+    input edge and the second stage is the rest of the cell's delay. A second stage
+    that switches before the first stage's output crosses half supply, as it does
+    when one starving device is much weaker than the other, has no delay of its own
+    to give, so it raises.
     """
     half = vdd / 2
     rise_in = first_crossing(time, stage_in, half, "rise")
@@ -74,14 +89,18 @@ def stage_delays(time, stage_in, stage_mid, stage_out, vdd):
     fall_in = first_crossing(time, stage_in, half, "fall", after=max(mid_fall, out_rise))
     mid_rise = first_crossing(time, stage_mid, half, "rise", after=fall_in)
     out_fall = first_crossing(time, stage_out, half, "fall", after=fall_in)
-    return {
+    delays = {
         "nmos_first": mid_fall - rise_in,
-        "pmos_second": max(out_rise - mid_fall, 0.0),
+        "pmos_second": out_rise - mid_fall,
         "pmos_first": mid_rise - fall_in,
-        "nmos_second": max(out_fall - mid_rise, 0.0),
+        "nmos_second": out_fall - mid_rise,
         "rise": out_rise - rise_in,
         "fall": out_fall - fall_in,
     }
+    negative = [f"{name} {value * 1e12:.1f} ps" for name, value in delays.items() if value < 0]
+    if negative:
+        raise WaveformError(f"negative stage delay: {', '.join(negative)}")
+    return delays
 
 
 def pulse_width(time, value, vdd):
@@ -95,6 +114,25 @@ def require_rising(name, values):
     if np.any(np.diff(values) <= 0):
         raise WaveformError(f"{name} does not rise with the code: {values.tolist()}")
     return values
+
+
+def offset_at(widths, gaps, offsets):
+    """Receiver path offset at each generator width, linear between the measured gaps.
+
+    A width outside the measured gaps raises, because the offset is not known there.
+    """
+    widths = np.atleast_1d(np.asarray(widths, dtype=float))
+    gaps = np.asarray(gaps, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if gaps.ndim != 1 or gaps.shape != offsets.shape or gaps.size < 2:
+        raise WaveformError("the path offset needs one offset for each of at least two gaps")
+    if np.any(np.diff(gaps) <= 0) or not np.all(np.isfinite(offsets)):
+        raise WaveformError(f"the gaps must rise and the offsets be finite: {gaps.tolist()}")
+    outside = widths[(widths < gaps[0]) | (widths > gaps[-1]) | ~np.isfinite(widths)]
+    if outside.size:
+        raise WaveformError(f"generator width {outside[0] * 1e12:.1f} ps is outside the measured gaps, "
+                            f"{gaps[0] * 1e12:.1f} to {gaps[-1] * 1e12:.1f} ps")
+    return np.interp(widths, gaps, offsets)
 
 
 def tap_thresholds(text, taps=10):

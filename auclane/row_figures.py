@@ -81,6 +81,16 @@ def row_figures(short, long):
     return figures
 
 
+def extra_code_figures(figures):
+    """The row bench's figures of its one extra code, in ps and counts."""
+    result = {"code_gated_taps": figures["gated_taps"]}
+    for name, printed in (("far_width", "width_code_ps"), ("skew", "skew_code_ps"),
+                          ("width_spread", "width_spread_code_ps")):
+        if name in figures:
+            result[printed] = figures[name] * 1e12
+    return result
+
+
 def steady_window(time, gate_in, vdd):
     """The gating period that starts at the second GATE_IN rising edge."""
     rises = crossings(time, gate_in, vdd / 2, "rise")

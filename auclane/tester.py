@@ -6,8 +6,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 CODES = range(64)
 DIVIDE = 64
 HEADER = "code,width_ps"
@@ -108,20 +106,6 @@ def ring_period(div_frequency):
     if not math.isfinite(frequency) or frequency <= 0:
         raise ProcedureError(f"DIV_OUT frequency {div_frequency!r} must be positive and finite")
     return 1.0 / (DIVIDE * frequency)
-
-
-def ring_period_from_edges(edges, first=3, periods=2):
-    """Mean period from the first-th rising edge (counted from 1) to the last one."""
-    edges = np.asarray(edges, dtype=float)
-    if first < 1 or periods < 1:
-        raise ValueError("first and periods must be at least 1")
-    if edges.size < first + periods:
-        raise ProcedureError(f"{edges.size} ring edges, need {first + periods} to time {periods} periods "
-                          f"from edge {first}")
-    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise ProcedureError("ring edges must be finite and in time order")
-    timed = edges[first - 1:]
-    return (timed[-1] - timed[0]) / (timed.size - 1)
 
 
 def div_frequency(period):

@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import far_tap  # noqa: E402
 import model as model_bench  # noqa: E402
-import model_decks as decks  # noqa: E402
 from auclane import model  # noqa: E402
 from auclane.waveform import WaveformError  # noqa: E402
 
@@ -30,8 +29,8 @@ def main():
 
     try:
         far_tap.write_spiceinit(folder)
-        model_bench.simulate(folder, "cell", decks.deck(inputs["header"], inputs["netlist"], decks.cell()))
-        cells = model_bench.cell_delays(folder, inputs["vdd"])
+        model_bench.simulate(folder, "cell", inputs["header"], inputs["netlist"], "cell_edges.sp")
+        cells = model_bench.cell_first_stages(folder, inputs["vdd"])
         ratio = model_bench.ratio_of(cells["code"])
         ratio_fix = model_bench.ratio_of(cells["fix"])
     except (far_tap.SimulationError, WaveformError, model.ModelError,

@@ -37,7 +37,8 @@ def main():
         widths = {}
         code = FIRST_CODE
         for _ in range(MAX_RUNS):
-            _, data = far_tap.run(folder, f"code{code}", header, netlist, fgate, code)
+            _, data = far_tap.run(folder, f"code{code}", header, netlist, fgate, code,
+                                  ramp=False, max_step=far_tap.RAMP_MAX_STEP)
             width = far_width(data, vdd)
             if width is None:
                 raise WaveformError(f"code {code} gave no far-tap pulse")

@@ -14,8 +14,9 @@ VDD = 1.08
 
 HEADER = """\
 # Width codes nearest a 300 ps far-tap gate, from the code300 bench (make code300):
-# mismatch-free far-tap circuit, tt, 1.08 V, 10 us supply ramp, with the drawn core
-# (bias_ref, code_bank, delay_gen) extracted and the other blocks on their schematics.
+# mismatch-free far-tap circuit, tt, 1.08 V, started from its operating point with the
+# mismatch bench's time step, with the drawn core (bias_ref, code_bank, delay_gen)
+# extracted and the other blocks on their schematics.
 # step_ps is the width change from the bracketing code below 300 ps to the next.
 # The mismatch bench takes its code from here and fails at any other condition.
 """

@@ -33,8 +33,11 @@ def main():
         print(f"code = {code}")
 
         far_tap.write_spiceinit(folder)
+        # The twin starts from its operating point. With the ramp's time step it gives the
+        # same width as from the ramp, and only the sample has to show its start-up.
         iref, sample_data = far_tap.run(folder, "sample", header, netlist, fgate, code)
-        iref_twin, twin_data = far_tap.run(folder, "twin", twin_header(header), netlist, fgate, code)
+        iref_twin, twin_data = far_tap.run(folder, "twin", twin_header(header), netlist, fgate, code,
+                                           ramp=False, max_step=far_tap.RAMP_MAX_STEP)
         print(f"iref_ratio = {iref / iref_twin:.6g}")
         print(f"started = {started(iref, iref_twin)}")
 

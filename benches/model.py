@@ -18,14 +18,19 @@ import far_tap  # noqa: E402
 import model_decks as decks  # noqa: E402
 from auclane import model  # noqa: E402
 from auclane.mismatch_figures import far_width  # noqa: E402
-from auclane.model_figures import (first_crossing, format_curve, pulse_width,  # noqa: E402
-                                   read_figures, require_rising, slope_at, stage_delays,
-                                   tap_thresholds)
+from auclane.model_figures import (first_crossing, first_stage_delays, format_curve,  # noqa: E402
+                                   offset_at, pulse_width, read_figures, require_rising,
+                                   slope_at, stage_delays, tap_thresholds)
 from auclane.waveform import WaveformError, read_wrdata  # noqa: E402
 
 COMPARED_CODES = (0, far_tap.CODE_300, 63)
-BANK_CODES = tuple(sorted(set(decks.FIT_CODES + COMPARED_CODES)))
 JOBS = 3
+
+# Ring mode from the row core: the period between the third and fourth rising edges of
+# RING_OUT, because the first two periods carry the bias nodes' recovery from the start.
+RING = {"ring": 1, "controller": 0, "enable_at": 1e-9, "max_step": 50e-12, "stop": 100e-9,
+        "edges": 4, "first_edge": 3}
+GATES = {"ring": 0, "controller": 0, "enable_at": 1e-9, "max_step": 50e-12, "edges": 2, "first_edge": 0}
 
 # Slope taken over +-30 mV about the far tap's switching point, as in the jitter bench
 SLOPE_SPAN = 0.03
@@ -38,18 +43,32 @@ class BenchError(RuntimeError):
 
 
 # ---- simulation ----------------------------------------------------------------
-def simulate(folder, name, text):
-    """Run one deck and return its log text."""
+def simulate(folder, name, header, netlist, deck, parameters=None):
+    """Run one deck of benches/ with its parameters and return its log text."""
+    text = f"{header}\n.include {netlist}\n{far_tap.deck_text(deck, parameters or {})}"
     (folder / f"{name}.sp").write_text(text)
     return far_tap.ngspice(folder, name)
+
+
+def generator_stop(fgate):
+    """GATE_IN rises at 2 ns and again one period later, and the second gate ends before it falls."""
+    return 2e-9 + 1.5 / fgate
+
+
+def receiver_parameters(vdd, slope):
+    ramp = vdd / slope
+    parameters = {"ramp_start": decks.RAMP_START, "ramp": ramp,
+                  "stop": decks.RAMP_START + max(decks.RECEIVER_GAPS) + ramp + decks.RAMP_TAIL}
+    parameters.update({f"gap{k}": gap for k, gap in enumerate(decks.RECEIVER_GAPS, start=1)})
+    return parameters
 
 
 def run_all(inputs):
     folder, header, netlist = inputs["folder"], inputs["header"], inputs["netlist"]
     vdd, fgate = inputs["vdd"], inputs["fgate"]
 
-    def block(name, body):
-        return lambda: simulate(folder, name, decks.deck(header, netlist, body))
+    def block(name, deck, parameters=None):
+        return lambda: simulate(folder, name, header, netlist, deck, parameters)
 
     def far(code):
         def job():
@@ -61,18 +80,20 @@ def run_all(inputs):
         return job
 
     # longest first, so that three workers finish together
-    jobs = {"jitter": block("jitter", decks.project_bench("jitter.sp"))}
+    jobs = {"jitter": block("jitter", "jitter.sp")}
     jobs.update({f"far{code}": far(code) for code in COMPARED_CODES})
-    jobs.update({f"ring{code}": block(f"ring{code}", decks.ring(code)) for code in decks.RING_CODES})
-    jobs.update({f"gen{code}": block(f"gen{code}", decks.generator(code, fgate))
+    jobs.update({f"ring{code}": block(f"ring{code}", "core_lumped.sp", {"code": code, **RING})
+                 for code in decks.RING_CODES})
+    jobs.update({f"gen{code}": block(f"gen{code}", "core_lumped.sp",
+                                     {"code": code, "stop": generator_stop(fgate), **GATES})
                  for code in decks.FIT_CODES})
     jobs.update({
-        "line": block("line", decks.line()),
-        "cell": block("cell", decks.cell()),
-        "bank": block("bank", decks.bank(BANK_CODES)),
-        "segment": block("segment", decks.project_bench("segment.sp")),
-        "taps": block("taps", decks.project_bench("tap_threshold.sp")),
-        "tap_cin": block("tap_cin", decks.project_bench("tap_cin.sp")),
+        "line": block("line", "line_slopes.sp"),
+        "cell": block("cell", "cell_edges.sp"),
+        "bank": block("bank", "bank_currents.sp"),
+        "segment": block("segment", "segment.sp"),
+        "taps": block("taps", "tap_threshold.sp"),
+        "tap_cin": block("tap_cin", "tap_cin.sp"),
     })
 
     pool = ThreadPoolExecutor(max_workers=JOBS)
@@ -84,7 +105,8 @@ def run_all(inputs):
             threshold = tap_thresholds(futures["taps"].result())[-1]
             futures["line"].result()
             slope = line_slopes(folder, vdd, threshold)["gate"]
-            return simulate(folder, "receiver", decks.deck(header, netlist, decks.receiver(vdd, slope)))
+            return simulate(folder, "receiver", header, netlist, "receiver_ramps.sp",
+                            receiver_parameters(vdd, slope))
         futures["receiver"] = pool.submit(receiver_job)
         return {name: future.result() for name, future in futures.items()}
     finally:
@@ -107,19 +129,30 @@ def line_slopes(folder, vdd, threshold):
 def receivers(folder, vdd):
     """Each tap's delay on the ramp from its start, and the far tap's path offset at each gap."""
     tap_names = [f"v(tpix{k})" for k in range(1, 11)]
-    gap_names = [f"v(gpix{k})" for k in range(len(decks.RECEIVER_GAPS))]
+    gap_names = [f"v(gpix{k})" for k in range(1, len(decks.RECEIVER_GAPS) + 1)]
     time, waves = read_wrdata(folder / "receiver.dat", tap_names + gap_names)
     delays = [first_crossing(time, waves[name], vdd / 2, "rise") - decks.RAMP_START for name in tap_names]
     widths = [pulse_width(time, waves[name], vdd) for name in gap_names]
     return np.array(delays), model.path_offset(widths, decks.RECEIVER_GAPS)
 
 
+CELL_NAMES = ["v(code_in)", "v(xcode.mid)", "v(code_out)", "v(fix_in)", "v(xfix.mid)", "v(fix_out)"]
+
+
 def cell_delays(folder, vdd):
-    names = ["v(code_in)", "v(xcode.mid)", "v(code_out)", "v(fix_in)", "v(xfix.mid)", "v(fix_out)"]
-    time, waves = read_wrdata(folder / "cell.dat", names)
+    time, waves = read_wrdata(folder / "cell.dat", CELL_NAMES)
     return {
         "code": stage_delays(time, waves["v(code_in)"], waves["v(xcode.mid)"], waves["v(code_out)"], vdd),
         "fix": stage_delays(time, waves["v(fix_in)"], waves["v(xfix.mid)"], waves["v(fix_out)"], vdd),
+    }
+
+
+def cell_first_stages(folder, vdd):
+    """First-stage delays alone, which stay defined when a lopsided cell's second stage switches early."""
+    time, waves = read_wrdata(folder / "cell.dat", CELL_NAMES)
+    return {
+        "code": first_stage_delays(time, waves["v(code_in)"], waves["v(xcode.mid)"], vdd),
+        "fix": first_stage_delays(time, waves["v(fix_in)"], waves["v(xfix.mid)"], vdd),
     }
 
 
@@ -132,17 +165,16 @@ def build(logs, folder, vdd):
     figures = {}
 
     # bank
-    bank_log = read_figures(logs["bank"], [f"icode_w{c}_ua" for c in BANK_CODES] + ["ifix_w63_ua"])
-    fit_currents = [bank_log[f"icode_w{c}_ua"] * 1e-6 for c in decks.FIT_CODES]
-    bank = model.fit_bank(decks.FIT_CODES, fit_currents, bank_log["ifix_w63_ua"] * 1e-6)
+    bank_log = read_figures(logs["bank"], [f"icode_ua_w{c}" for c in decks.FIT_CODES] + ["ifix_ua_w63"])
+    fit_currents = [bank_log[f"icode_ua_w{c}"] * 1e-6 for c in decks.FIT_CODES]
+    bank = model.fit_bank(decks.FIT_CODES, fit_currents, bank_log["ifix_ua_w63"] * 1e-6)
 
     # delay law
-    gen_log = {}
-    for code in decks.FIT_CODES:
-        gen_log.update(read_figures(logs[f"gen{code}"], [f"gen_w{code}_ps"]))
-    fit_widths = require_rising("generator width", [gen_log[f"gen_w{c}_ps"] * 1e-12 for c in decks.FIT_CODES])
+    fit_widths = [read_figures(logs[f"gen{c}"], ["generator_width_ps"])["generator_width_ps"] * 1e-12
+                  for c in decks.FIT_CODES]
+    fit_widths = require_rising("generator width", fit_widths)
     law = model.fit_delay_law(bank.current(np.array(decks.FIT_CODES)), fit_widths, bank.fixed, bow=True)
-    ring = {c: read_figures(logs[f"ring{c}"], [f"ring_w{c}_ps"])[f"ring_w{c}_ps"] * 1e-12 for c in decks.RING_CODES}
+    ring = {c: read_figures(logs[f"ring{c}"], ["ring_period_ps"])["ring_period_ps"] * 1e-12 for c in decks.RING_CODES}
 
     # taps, line and drivers
     thresholds = tap_thresholds(logs["taps"])
@@ -156,11 +188,9 @@ def build(logs, folder, vdd):
     driver = model.driver_term(thresholds[-1], slopes["gate"], slopes["delay"])
 
     # receiver path offset, read at each code's generator width
-    gaps = np.array(decks.RECEIVER_GAPS)
-
     def width(code):
         generator = law.width(bank.current(code))
-        return model.far_tap_width(generator, np.interp(generator, gaps, offsets), driver)
+        return model.far_tap_width(generator, offset_at(generator, decks.RECEIVER_GAPS, offsets), driver)
 
     # comparison with the far-tap circuit
     errors = []

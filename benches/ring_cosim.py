@@ -15,42 +15,15 @@ import test_ctrl_cosim  # noqa: E402
 from auclane.ring_divide import ring_divide  # noqa: E402
 from auclane.waveform import WaveformError, read_wrdata  # noqa: E402
 
-CODE = 62
+# W = 55 gives the shortest ring period that the controller's timing covers: 10.34 ns at
+# tt, against the 10 ns clock at which its flow is closed (W = 54 gives 9.82 ns).
+CODE = 55
 
-# DIV_OUT's second rising edge comes 96 ring periods after the enable, 1.6 us at tt
-STOP = 1.9e-6
-
-CIRCUIT = """
-.include {root}/cir/row_core.sp
-
-* ---- supply and tester pins ---------------------------------------------------
-* rst_n starts high so that its fall at 2 ns is an edge in the logic simulation.
-Vdd    vdd   0 {{vdd}}
-Rgate  gate_in 0 50
-Vrst   rsrc  0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0 5n 0 5.1n {{vdd}})
-Rrst   rsrc  rst_n 50
-Vten   tsrc  0 pwl(0 0 10n 0 10.1n {{vdd}})
-Rten   tsrc  test_en 50
-{code_pins}
-
-* ---- row core, line loads and controller ------------------------------------------
-* Each driver carries its whole line and ten tap inputs as one capacitor, as in the
-* delay law bench. The controller's ring_en closes the ring.
-.param c_row = '10 * (k_wire * (ca_tm2 * w_line * 1e6 + 2 * cf_tm2) * l_seg * 1e6 + (floor(l_seg / pitch) - 1) * c_pixel) + 10 * 50f'
-XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 ring_en ring_out line_g line_d  row_core
-XCLG   line_g   0 cparasitic c='c_row'
-XCLD   line_d   0 cparasitic c='c_row'
-{controller}
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(ring_out) v(div_out) v(ring_en) v(done)
-tran 5p {stop} 0 50p
-wrdata ring_cosim.dat v(ring_out) v(div_out) v(ring_en) v(done)
-.endc
-.end
-"""
+# rst_n falls at 2 ns and TEST_EN rises at 10 ns. DIV_OUT's second rising edge comes
+# 96 ring periods after the enable, about 1 us at tt, and the run halts just past it.
+# The stop time only bounds a divider that never toggles.
+PARAMETERS = {"code": CODE, "ring": 1, "controller": 1, "enable_at": 10e-9, "max_step": 50e-12,
+              "stop": 1.5e-6, "edges": 2, "first_edge": 0}
 
 
 def main():
@@ -63,9 +36,8 @@ def main():
 
     try:
         vvp = test_ctrl_cosim.compile(folder)
-        deck = header + f"\n.include {netlist}\n" + CIRCUIT.format(
-            root=ROOT, code_pins=far_tap.code_pins(CODE), stop=STOP,
-            controller=test_ctrl_cosim.instance(vvp, clk_ring="ring_out"))
+        controller = test_ctrl_cosim.instance(vvp, clk_ring="ring_out", folder=folder)
+        deck = f"{header}\n.include {netlist}\n{controller}\n{far_tap.deck_text('core_lumped.sp', PARAMETERS)}"
         far_tap.write_spiceinit(folder)
         (folder / "ring_cosim.sp").write_text(deck)
 
@@ -74,10 +46,10 @@ def main():
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
-        time, waves = read_wrdata(folder / "ring_cosim.dat", ["v(ring_out)", "v(div_out)"])
+        time, waves = read_wrdata(folder / "core_lumped.dat", ["v(ring_out)", "v(div_out)"])
         figures = ring_divide(time, waves["v(ring_out)"], waves["v(div_out)"], vdd)
     except (test_ctrl_cosim.CompileError, far_tap.SimulationError, WaveformError,
-            FileNotFoundError, subprocess.TimeoutExpired) as error:
+            FileNotFoundError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"ring_cosim: {error}", file=sys.stderr)
         return 1
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from auclane.row_figures import code_from_file, row_figures  # noqa: E402
+from auclane.row_figures import code_from_file, extra_code_figures, row_figures  # noqa: E402
 from auclane.waveform import WaveformError  # noqa: E402
 
 
@@ -32,11 +32,8 @@ def main():
         except WaveformError as error:
             print(f"row_post: {error}", file=sys.stderr)
             return 1
-        print(f"code_gated_taps = {figures['gated_taps']}")
-        if "far_width" in figures:
-            print(f"width_code_ps = {figures['far_width'] * 1e12:.6g}")
-        if "skew" in figures:
-            print(f"skew_code_ps = {figures['skew'] * 1e12:.6g}")
+        for name, value in extra_code_figures(figures).items():
+            print(f"{name} = {value:.6g}")
     return 0
 
 

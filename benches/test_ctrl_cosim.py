@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_ctrl_cosim.py   test_ctrl in ngspice through d_cosim
 # ---------------------------------------------------------------------------
+import os
 import subprocess
 from pathlib import Path
 
@@ -15,6 +16,7 @@ LOGIC_DELAY = 150e-12
 OUTPUT_EDGE = 100e-12
 OUTPUT_RESISTANCE = 50
 CLOCK_LOAD = 5e-15
+
 
 class CompileError(RuntimeError):
     pass
@@ -35,15 +37,24 @@ def compile(folder, source=RTL):
 
 def instance(vvp_path, name="XCTRL", vss="0", vsupply="vdd",
              clk_ring="ring_out", rst_n="rst_n", test_en="test_en",
-             ring_en="ring_en", div_out="div_out", done="done"):
+             ring_en="ring_en", div_out="div_out", done="done", folder=None):
     """SPICE lines that place the controller between analog nodes.
 
     vsupply is the supply value as a parameter expression, from which both bridges take
     their levels. d_cosim keeps its input and output order from the module's port list.
+    With folder, where ngspice will run, the compiled file is named relative to it.
     """
     vvp_path = Path(vvp_path)
     if not vvp_path.is_file():
         raise FileNotFoundError(f"no compiled controller at {vvp_path}")
+
+    # ngspice lowers the case of every netlist line, sim_args too, and Icarus then finds
+    # no file and the controller's outputs never move.
+    sim_path = str(vvp_path.resolve())
+    if folder is not None:
+        sim_path = os.path.relpath(sim_path, Path(folder).resolve())
+    if sim_path != sim_path.lower():
+        raise ValueError(f"ngspice would lower the case of the controller's path {sim_path}")
     for node in (vss, clk_ring, rst_n, test_en, ring_en, div_out, done):
         if not node or any(c.isspace() for c in node):
             raise ValueError(f"bad node name {node!r}")
@@ -65,7 +76,7 @@ def instance(vvp_path, name="XCTRL", vss="0", vsupply="vdd",
         "* ngspice loads ivlng.so, ivlng.vpi and libvvp.so from its own library folder.",
         "Alogic [d_clk d_rst_n d_test_en] [d_ring_en d_div_out d_done] ctrl_logic",
         ".model ctrl_logic d_cosim simulation=\"ivlng\""
-        f" sim_args=[\"{vvp_path.resolve()}\"] delay={LOGIC_DELAY:g}",
+        f" sim_args=[\"{sim_path}\"] delay={LOGIC_DELAY:g}",
         "",
         "* ---- output pins -------------------------------------------------------",
         "Aout [d_ring_en d_div_out d_done] [ring_en_s div_out_s done_s] ctrl_out",

@@ -14,53 +14,26 @@ sys.path.insert(0, str(ROOT))
 
 import far_tap  # noqa: E402
 from auclane.mismatch_figures import far_width  # noqa: E402
+from auclane.model_figures import read_figures  # noqa: E402
 from auclane.tester import (ProcedureError, div_frequency, error_pct, read_curve,  # noqa: E402
-                            ring_period_from_edges, scale, width_table, worst_error)
-from auclane.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+                            scale, width_table, worst_error)
+from auclane.waveform import WaveformError  # noqa: E402
 
 CURVE = ROOT / "auclane/typical_curve.csv"
 RING_CODES = (62, 63)
 WIDTH_CODES = (0, far_tap.CODE_300, 63)
 JOBS = 3
 
-# The period settles from the second cycle on. Edges from the third are timed, and
-# 150 ns holds at least five rising edges at ss_cold (27 ns a period). The ring keeps
-# a 20 ps maximum step, because 50 ps halved the CPU time but moved the W = 62 to 63
-# step by +0.2 % at tt.
-RING_STOP = 150e-9
+# ---- ring runs -----------------------------------------------------------------
+# The period settles from the second cycle on, so the two periods from the third
+# rising edge are timed, and each run halts just past its fifth rising edge. The
+# stop time only bounds a ring that does not run (the fifth edge comes at 117 ns
+# at ss_cold, W = 63). The ring keeps a 20 ps maximum step, because 50 ps moved
+# the W = 62 to 63 step by +0.2 % at tt.
 FIRST_EDGE = 3
 PERIODS = 2
-
-# ---- ring deck ---------------------------------------------------------------
-# GATE_IN is held low and TEST_EN rises after 1 ns. Each line is one capacitor
-# (its wire and ten tap inputs of 50 fF), because the drivers hold both lines
-# low in ring mode.
-RING = """
-.include {root}/cir/row_core.sp
-
-.param c_row = '10 * (k_wire * (ca_tm2 * w_line * 1e6 + 2 * cf_tm2) * l_seg * 1e6 + (floor(l_seg / pitch) - 1) * c_pixel) + 10 * 50f'
-
-Vdd    vdd   0 {{vdd}}
-Rgate  gate_in 0 50
-Vten   tsrc  0 pwl(0 0 1n 0 1.1n {{vdd}})
-Rten   tsrc  test_en 50
-{code_pins}
-
-XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out line_g line_d  row_core
-XCLG   line_g   0 cparasitic c='c_row'
-XCLD   line_d   0 cparasitic c='c_row'
-XCRING ring_out 0 cparasitic c=5f
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(ring_out)
-tran 5p {stop} 0 20p
-wrdata {data} v(ring_out)
-rusage time
-.endc
-.end
-"""
+RING = {"ring": 1, "controller": 0, "enable_at": 1e-9, "max_step": 20e-12, "stop": 150e-9,
+        "edges": FIRST_EDGE + PERIODS, "first_edge": FIRST_EDGE}
 
 
 def cpu_seconds(text, name):
@@ -73,17 +46,13 @@ def cpu_seconds(text, name):
     raise far_tap.SimulationError(f"{name}.log: no analysis time")
 
 
-def ring(folder, header, netlist, vdd, code):
+def ring(folder, header, netlist, code):
     """Ring period in seconds and ngspice's CPU seconds at one code."""
     name = f"ring_w{code}"
-    deck = header + f"\n.include {netlist}\n" + RING.format(
-        root=ROOT, code_pins=far_tap.code_pins(code), stop=RING_STOP, data=f"{name}.dat")
+    deck = f"{header}\n.include {netlist}\n{far_tap.deck_text('core_lumped.sp', {'code': code, **RING})}"
     (folder / f"{name}.sp").write_text(deck)
     text = far_tap.ngspice(folder, name, timeout=3600)
-
-    times, waves = read_wrdata(folder / f"{name}.dat", ["v(ring_out)"])
-    edges = crossings(times, waves["v(ring_out)"], vdd / 2, "rise")
-    period = ring_period_from_edges(edges, FIRST_EDGE, PERIODS)
+    period = read_figures(text, ["ring_period_ps"])["ring_period_ps"] * 1e-12
     return period, cpu_seconds(text, name)
 
 
@@ -112,7 +81,7 @@ def main():
         # ---- simulations ----------------------------------------------------
         # W = 62 and 63 go first, so that both rings start together
         with ThreadPoolExecutor(JOBS) as pool:
-            ring_jobs = {code: pool.submit(ring, folder, header, netlist, vdd, code)
+            ring_jobs = {code: pool.submit(ring, folder, header, netlist, code)
                          for code in RING_CODES}
             width_jobs = {code: pool.submit(far, folder, header, netlist, fgate, vdd, code)
                           for code in WIDTH_CODES}

@@ -1,6 +1,8 @@
 * ---------------------------------------------------------------------------
 * delay_gen.sp   Gate-width generator from two starved delay lines
 * ---------------------------------------------------------------------------
+* The bias legs, start NANDs and sense inverters are in delay_branch.sp.
+.include delay_branch.sp
 
 .subckt delay_gen VDD VSS GATE_IN ICODE IFIX TEST_EN GATE_E GATE_DELAY_E RING_OUT
 
@@ -17,20 +19,11 @@ XPTE2  test_en_buf    test_en_n      VDD            VDD  sg13_lv_pmos w=2u l=0.1
 XNTE2  test_en_buf    test_en_n      VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- fast branch bias ------------------------------------------------------
-* diode, mirror and PMOS diode equal the cells' starving devices (1:1)
-XNDF   IFIX           IFIX           VSS            VSS  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-XNMF   vbp_fast       IFIX           VSS            VSS  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-XPDF   vbp_fast       vbp_fast       VDD            VDD  sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* 600 fF on each bias node holds it against the kicks of the starving
-* devices' drains, which would otherwise speed the next cell
-XCNF   IFIX           VSS            cap_cmim w=20u l=20u
-XCPF   VDD            vbp_fast       cap_cmim w=20u l=20u
+XBF    VDD VSS IFIX vbp_fast                  branch_bias
 
 * ---- fast branch launch ----------------------------------------------------
 * The fast branch has the same three NANDs as the delayed one, with its ring
-* input tied low, so the launch path adds no offset to the width. The start
-* NANDs are 8u because a slow edge into the cell's large input devices moved
-* the delay law with the supply
+* input tied low, so the launch path adds no offset to the width
 XPAGF  launch_fast    test_en_n      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPBGF  launch_fast    gate_buf       VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNAGF  launch_fast    test_en_n      launch_fast_x  VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -39,10 +32,7 @@ XPALF  loop_fast      VSS            VDD            VDD  sg13_lv_pmos w=2u l=0.1
 XPBLF  loop_fast      ring_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNALF  loop_fast      VSS            loop_fast_x    VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNBLF  loop_fast_x    ring_fast      VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPASF  fast0          loop_fast      VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
-XPBSF  fast0          launch_fast    VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
-XNASF  fast0          loop_fast      start_fast_x   VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
-XNBSF  start_fast_x   launch_fast    VSS            VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XSTF   VDD VSS loop_fast launch_fast fast0    branch_start
 
 * ---- fast branch cells -----------------------------------------------------
 * One cell sets the width. The second cell sits only in the ring's return path
@@ -51,11 +41,9 @@ XF1    VDD VSS fast0      fast1      vbp_fast IFIX delay_cell
 XFR    VDD VSS back_fast  ring_fast  vbp_fast IFIX delay_cell
 
 * ---- fast branch output ----------------------------------------------------
-* 2u/1u sense inverters load the cell output lightly
 * Three inverters square up the slow starved edge, so GATE_E and GATE_DELAY_E
 * leave with the same edges. The NOR holds the output low in ring mode
-XPSAF  sense_fast     fast1          VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNSAF  sense_fast     fast1          VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSNF   VDD VSS fast1 sense_fast               branch_sense
 XPSBF  square_fast    sense_fast     VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNSBF  square_fast    sense_fast     VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPBKF  back_fast      square_fast    VDD            VDD  sg13_lv_pmos w=4u l=0.13u      as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -69,11 +57,7 @@ XPRF   ring_dummy     back_fast      VDD            VDD  sg13_lv_pmos w=2u l=0.1
 XNRF   ring_dummy     back_fast      VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- delay branch bias -----------------------------------------------------
-XNDD   ICODE          ICODE          VSS            VSS  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-XNMD   vbp_delay      ICODE          VSS            VSS  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-XPDD   vbp_delay      vbp_delay      VDD            VDD  sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XCND   ICODE          VSS            cap_cmim w=20u l=20u
-XCPD   VDD            vbp_delay      cap_cmim w=20u l=20u
+XBD    VDD VSS ICODE vbp_delay                branch_bias
 
 * ---- delay branch launch ---------------------------------------------------
 XPAGD  launch_delay   test_en_n      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -84,10 +68,7 @@ XPALD  loop_delay     test_en_buf    VDD            VDD  sg13_lv_pmos w=2u l=0.1
 XPBLD  loop_delay     ring_back      VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNALD  loop_delay     test_en_buf    loop_delay_x   VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNBLD  loop_delay_x   ring_back      VSS            VSS  sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPASD  delay0         loop_delay     VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
-XPBSD  delay0         launch_delay   VDD            VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
-XNASD  delay0         loop_delay     start_delay_x  VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
-XNBSD  start_delay_x  launch_delay   VSS            VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.52u pd=8.76u
+XSTD   VDD VSS loop_delay launch_delay delay0 branch_start
 
 * ---- delay branch cells ----------------------------------------------------
 * A ring of the width cell alone reverses each stage before its output reaches
@@ -98,8 +79,7 @@ XD1    VDD VSS delay0      delay1     vbp_delay ICODE delay_cell
 XDR    VDD VSS back_delay  ring_back  vbp_delay ICODE delay_cell
 
 * ---- delay branch output ---------------------------------------------------
-XPSAD  sense_delay    delay1         VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNSAD  sense_delay    delay1         VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSND   VDD VSS delay1 sense_delay             branch_sense
 XPSBD  square_delay   sense_delay    VDD            VDD  sg13_lv_pmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNSBD  square_delay   sense_delay    VSS            VSS  sg13_lv_nmos w=1u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPBKD  back_delay     square_delay   VDD            VDD  sg13_lv_pmos w=4u l=0.13u      as=1.36p ad=1.36p ps=8.68u pd=8.68u

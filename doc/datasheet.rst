@@ -96,7 +96,7 @@ Parameter                                       Limit     tt     ss_cold  ss_hot
 Far-tap width, W = 0 (ps)                       max 300   164.6  253.8    192.8   147.5    119.7
 Far-tap width, W = 63 (ps)                      min 1000  3743   5653     3674    3617     2746
 Leading-edge skew, ten taps (ps)                max 100   13.4   74.4     15.2    22.9     18.9
-Width spread, ten taps (ps)                     max 30    0.28   0.29     0.24    0.40     0.54
+Width spread, ten taps, no mismatch (ps)        max 30    0.28   0.29     0.24    0.40     0.54
 Taps gated, both end codes                      10        10     10       10      10       10
 Reference settling after a 10 us ramp (ns)      max 1000  0      0        0       0        0
 Reference start from the held-off state (ns)    max 1000  65.3   37.0     12.2    88.0     61.3
@@ -106,6 +106,19 @@ Far-tap jitter at W = 63, .noise estimate (ps)  max 5     5.6    9.1      6.1   
 A settling time of 0 means that the reference was within 1 % of its final value when the ramp
 ended. The start from the held-off state is timed from an operating point in which the
 reference is held at zero current with the supply already up.
+
+The width spread above is that of the row without mismatch. With mismatch the whole row is run
+at tt only, in four samples with fixed seeds, each at both end codes and at W = 15, the code
+nearest 300 ps (section 9). The table gives the worst of the four samples from the same
+sign-off run.
+
+============================================  ========  ===============================================
+Parameter, four mismatch samples at tt        Limit     Worst sample
+============================================  ========  ===============================================
+Width spread, ten taps, W = 0 and 63 (ps)     max 30    [[mc_width_match: row.width_spread_ps]]
+Width spread, ten taps, W = 15 (ps)           max 30    [[mc_width_match_300ps: row.width_spread_code_ps]]
+Taps gated at W = 15                          10        [[mc_gated_taps_300ps: row.code_gated_taps]]
+============================================  ========  ===============================================
 
 The model and the tester procedure are compared with the transistors at W = 0, the 300 ps code
 (W = 15) and W = 63 on the lumped far-tap circuit (ten segments and the far tap). The table below
@@ -141,9 +154,14 @@ extracted). On the first row's schematic, W = 30 gave 429 ps at -20 C and 230 ps
 code table must therefore be recalibrated in the field, at the operating temperature. The ring
 periods at W = 62 and 63 are read in test mode (section 12) and the tester procedure turns them
 into a new table. The ring is starved by the same bank and the same reference as the delayed
-branch, so its period step moves with temperature as the width does. The tester bench shows
-this at the five corners, which include both temperature ends (section 12.2). The procedure has
-not been run at other temperatures of one process corner.
+branch, so its period step follows the starved part of the width. The part made by unstarved
+gate delay in the drivers, the lines and the tap (about 59 ps of the W = 0 width at tt) does
+not follow the ring. In the tester bench (section 12.2), from 85 C to -20 C at ss and 1.08 V
+the ring step grew 1.51 times and the W = 63 width 1.54 times, but the W = 0 width only 1.32
+times. At ff and 1.32 V the same figures were 1.31, 1.32 and 1.22. A recalibrated table is
+therefore close at the long codes and carries the errors of section 12.2 at the short ones. The
+procedure has been run only at the five corners, and not at other temperatures of one process
+corner.
 
 6. Tap waveforms
 ================
@@ -188,11 +206,17 @@ Condition              Code    Mismatch-free width (ps)  Sigma (%)  Range (%)
 
 Every sample started on the 10 us supply ramp. The limit is 25 %.
 
-The whole row was also run with mismatch in four samples at tt. Every tap gated at W = 0, at
-W = 17 and at W = 63 in every sample, so W = 0 is the shortest code at which every tap gates in
-every sample (four samples only). The width spread between taps at W = 17 was 29.5, 30.9, 17.0 and
-23.5 ps, so the 30 ps limit of the spread is missed in one of four samples. The receivers' line
-inverters dominate the spread.
+The whole row was also run with mismatch in four samples at tt, each at W = 0, at W = 15 (the
+code nearest 300 ps at tt) and at W = 63, in the sign-off run of section 4. The tap-to-tap width
+spread, worst of W = 0 and W = 63, was [[mc_width_match: row.width_spread_ps, samples 1 to 4]]
+ps. At W = 15 the spread was [[mc_width_match_300ps: row.width_spread_code_ps, samples 1 to 4]]
+ps, and [[mc_gated_taps_300ps: row.code_gated_taps, fewest of the four samples]] taps gated.
+
+The earlier sign-off run of commit 0e38d32 took the same four seeds with W = 17 (about 326 ps at
+tt) as the third code, for which the bench did not yet print a spread. Every tap gated at
+W = 0, W = 17 and W = 63 in each of the four samples, and the end-code spreads were 29.5, 30.9,
+17.0 and 23.5 ps, so the 30 ps limit was missed in one sample. Four samples cannot show that
+W = 0 gates at every tap of every die. The receivers' line inverters dominate the spread.
 
 10. Receiver input and pixel load
 =================================
@@ -201,8 +225,8 @@ Each tap receiver loads its line with 49.7 fF at tt (``tap_cin`` bench, 100 MHz,
 48.0 to 51.2 fF over the corners, because its line inverters are sized for threshold matching.
 The drawn taps are counted in the row. The remaining pixels are modelled as 2 fF each. A row in
 which every pixel carries a full receiver (50 fF) gated every tap at tt with 48 ps of skew and
-0.70 ps of width spread, but gave 147 ps of skew at ss, 1.32 V, -20 C and 370 ps at ff, 1.08 V,
-85 C (``make crossings``). Such a load is therefore not supported.
+0.70 ps of width spread (no mismatch), but gave 147 ps of skew at ss, 1.32 V, -20 C and 370 ps
+at ff, 1.08 V, 85 C (``make crossings``). Such a load is therefore not supported.
 
 11. Input timing
 ================
@@ -309,7 +333,9 @@ ring and converts its period to a DIV_OUT frequency, and the controller acts on 
 the ``ring_cosim`` run of section 12.1.
 
 For a recalibration in the field (section 5), the same two readings are taken at the operating
-temperature and the code nearest the wanted width is picked from the new table.
+temperature and the code nearest the wanted width is picked from the new table. Its errors are
+of the kind given in the table above, largest at the short codes, and have been simulated only
+at the five corners.
 
 13. Layout
 ==========
@@ -346,7 +372,7 @@ Row                                         Limit                   Best figure
 ==========================================  ======================  ================================
 Far-tap jitter, .noise estimate (stretch)   5 ps rms                5.6 ps at tt, 9.1 ps at ss_cold
 Leading-edge skew, design target            60 ps                   74.4 ps at ss_cold
-Width spread under mismatch, four samples   30 ps                   30.9 ps in one sample at tt
+Width spread under mismatch, end codes      30 ps                   30.9 ps in one of four at tt
 GATE_IN high margin at 10 ns, W = 63        0 ps                    -129 ps at ss_cold
 Delay-law ratios within 5 % of tt           5 %                     +5.2 % and +5.7 % at ff_cold
 Tap threshold split                         40 mV to 100 mV         32.3 mV at ss_cold

@@ -245,3 +245,209 @@ table lists what that review found.
        with its CPU time recorded.
      - The tester bench prints each ring run's CPU seconds. The runs took 173 to 238 s at the
        five corners, so the 2 CPU-minute bound is not met.
+
+3. Review of the signed-off row
+===============================
+
+With every row of the specification met on the extracted core, the design was reviewed against
+its sign-off runs, a few further runs of its benches and its documents. The table lists the
+findings. Where a fix is not built yet, the last column names the bench or row that is planned
+for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R24
+     - The tap's two edges take unequal paths. GATE reaches the rising edge of GPIX through
+       four inverters and a NAND pull-down, GATE_DELAY its falling edge through five
+       inverters and a NAND pull-up. The receiver adds t_rx to every width: 59.7 ps at tt,
+       91.4 ps at ss_cold, 91.7 ps at ss_hot, 38.7 ps at ff_cold and 40.7 ps at ff_hot
+       (model bench). t_rx follows process rather than the starved current, so the rings at
+       ss_hot and ff_cold run within 0.2 % of each other while their W = 0 widths differ by
+       29 %.
+     - serious
+     - Not built yet. The tap is to be redesigned so that both edges pass the same number and
+       kind of stages to the combining stage, with t_rx under 10 ps at every corner (5 ps
+       after R36). The shortest full-swing width is then made in the delay generator, which
+       the ring sees.
+     - Planned: an own t_rx row at the five corners with the redesigned tap. Today
+       ``tester.width_error_pct`` shows the effect (-13.7 % at ss_hot, +12.9 % at ff_cold).
+   * - R25
+     - The tester procedure is judged only on the runs that set its offset. Any offset from
+       2.4 ps to 7.9 ps meets the five corners, with 1.3 % to spare at ss_hot and 2.1 % at
+       ff_cold. The procedure has not been run on a die with mismatch, at a crossing or
+       between the corner temperatures.
+     - serious
+     - Not built yet. The fast branch is to be closed into a second ring in test mode, and the
+       procedure's constants are to come from the design rather than from the judged runs.
+     - Planned: own tester rows on mismatch samples at ss_hot and ff_cold and at the two
+       crossings. tests/test_tester.py runs the procedure on synthetic dies with a fixed
+       path offset (R32).
+   * - R26
+     - The documents claimed more uniformity than the runs showed. The main tables gave the
+       mismatch-free spread only (0.28 ps to 0.54 ps). The four spreads of the whole row
+       under mismatch (17.0 ps to 30.9 ps) were quoted at W = 17, but the row bench printed
+       no spread for its extra code, so they were end-code spreads. W = 17 is about 326 ps at
+       tt, not the 300 ps code. The claim that the ring's step moves with temperature as the
+       width does fails at the short codes, and W = 0 gating in every sample rested on four
+       samples.
+     - serious
+     - The row bench prints the tap-to-tap spread at its extra code
+       (``row.width_spread_code_ps``). The mismatch rows of the whole row run at W = 15, the
+       code nearest 300 ps at tt (301.1 ps at the far tap of the row bench, no mismatch). The
+       datasheet gives the mismatch spread beside the mismatch-free one, states the sample
+       count and limits the temperature claim to the tester bench's corners.
+     - Rows ``mc_width_match``, ``mc_width_match_300ps`` and ``mc_gated_taps_300ps``, four
+       samples of the whole row at tt with W = 15. tests/test_row_figures.py for the extra
+       code's figures. The datasheet's sections on electrical characteristics, width
+       against code and matching.
+   * - R27
+     - The delay generator's two branches are placed mirrored 30 um or more apart, with
+       odd-finger devices reversed by the mirror, instead of interleaved. The width is the
+       difference of the branches, so a gradient or an orientation offset enters it whole,
+       and neither the mismatch bench nor the ring sees it.
+     - moderate
+     - Not built yet. The two width cells and the two bias legs are to be interleaved ABBA in
+       shared rows, translated rather than mirrored, with dummies at both ends.
+     - Planned: DRC and LVS of the redrawn delay_gen and the width rows on its extraction.
+   * - R28
+     - The line coupling is the model's own assumption. k_shield = 0.1 is never replaced by
+       extraction, so ``segment_coupling`` (1.4 % of 268 fF) is computed from the parameter it
+       should check and cannot fail. The shield is an ideal VSS. The width scales with the
+       coupling (about 22 % without the shield, R4).
+     - moderate
+     - Not built yet. A drawn piece of the line pair and shield is to be extracted, the
+       segment model is to read its per-length figures, and the shield's resistance and ties
+       are to be stated.
+     - Planned: the extracted line piece read by the segment bench. Until then
+       ``segment_coupling`` does not test the coupling.
+   * - R29
+     - Slope matching rests on a layout that does not exist. The slew bias's matching figure
+       of 0.4 % is one leg's sigma (0.57 % leg to leg), and neither the slew bias nor the
+       drivers are drawn. Their shares of the width under mismatch are 2.19 % and 2.74 %, the
+       second and fourth largest.
+     - moderate
+     - Not built yet. The slew bias, the drivers' mirrors and the taps are to be drawn with
+       common-centroid arrays, and the shares rerun.
+     - Planned: DRC and LVS of the drawn slew_bias, row_driver and tap_rx, and the shares of
+       doc/mismatch_shares.rst rerun on their extraction.
+   * - R30
+     - The lumped far-tap circuit loaded taps 1 to 9 with 45 fF, while the receiver presents
+       49.7 fF at tt. The model, tester, mismatch and code benches are judged against that
+       circuit. At ss_hot, W = 0, it gave 190.6 ps against 192.8 ps on the whole row, which
+       moves the tester error from -13.7 % to -14.7 %.
+     - moderate
+     - Taps 1 to 9 of the far-tap circuit carry the receiver's input capacitance from the
+       ``tap_cin`` bench (49.7 fF at tt). The model and tester have not been compared with
+       the row bench's widths at the same corner.
+     - The model, tester, mismatch and code300 benches, which run the far-tap circuit.
+   * - R31
+     - Mode changes are undefined. Leaving test mode with GATE_IN high launches a gate of
+       undefined width, and at power-up the drivers are biased before the reference has
+       started, so a spurious GPIX pulse is possible.
+     - moderate
+     - Not built yet.
+     - Planned: a mode bench that leaves test mode with GATE_IN high and ramps the supply with
+       GATE_IN toggling, with own rows for no tap pulse outside a launched gate and no runt.
+   * - R32
+     - Four smaller faults. The pending reason of the delay-law rows named a supply term,
+       while the spread follows cold (ss_cold +4.8 % at 1.08 V, ff_cold +5.2 % at 1.32 V,
+       ss_cold at 1.32 V +1.6 %). The tester's tests expected s curve + 5.5 ps from data that
+       is exactly s curve, and let the path offset scale with the ring, so a fixed path was
+       never tried. model_figures clamped a negative second-stage delay to 0, which silently
+       zeroes a jitter term, and held the path offset flat beyond the 4 ns gap by
+       interpolation. The first gate after a long one is about 30 ps longer at W = 63,
+       because the bias has not recovered in 40 ns.
+     - minor
+     - The pending reasons of both delay-law rows name the cold term. The tester's tests take
+       every expected width from the synthetic die and add dies whose path offset stays at
+       its typical 60 ps. On such a die 1.46 times slower the procedure predicts W = 0 17.1 %
+       long (22.8 % with a 3 % bow), so that case is an expected failure listed in
+       signoff/pending. model_figures raises on a negative stage delay and measures the path
+       offset over the whole span. The longer first gate has no fix, because the model, the
+       far-tap circuit and the row bench all measure the second gating period.
+     - signoff/pending for ``delay_law_ratio_short`` and ``delay_law_ratio_300``.
+       tests/test_tester.py (``test_unbowed_law_with_scaled_path_offset_meets_the_die``,
+       ``test_fixed_path_offset_stays_inside_15_pct``). tests/test_model_figures.py. A code
+       change right after a W = 63 gate is not simulated.
+   * - R33
+     - The sign-off run does not fit its machine. The clean-clone run took about 95 minutes
+       on 8 cores against CI's limit of 120 minutes, and a later machine may have 2 cores.
+       The 40-sample mismatch bench reran an identical mismatch-free twin for each of its 80
+       samples, the model and tester benches repeated the same far-tap runs, and the
+       co-simulated ring ran at W = 62 for 26 CPU-minutes.
+     - serious
+     - The run must fall under 30 minutes on 8 cores (about 200 CPU-minutes).
+     - The README's table of each bench's CPU time in the sign-off run.
+
+4. Review of the revised plan
+=============================
+
+The plan was revised for the findings of section 3. The revision was read against the
+specification and the landed figures, and cases were worked across its parts. The table lists
+the findings, none of which is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R34
+     - A combining gate that treats both edges alike fires twice. Both edges of GATE_IN are
+       starved, so GATE_DELAY falls about one width after GATE. A static gate symmetric in G
+       and GD is an XOR, which gives a second pulse of up to W at GATE_IN's fall, with no skew
+       compensation on the fast falling edges. A latch holds its state through power-up and
+       through a lost GD edge.
+     - serious
+     - In the tap redesign, equal stage counts from each line to a combining stage that is
+       held clear while G is low (a set/reset latch set by G and cleared by GD, or the NAND
+       with balanced inputs).
+     - Planned: a row that counts exactly one pulse a cycle at every tap, and a defined state
+       after power-up.
+   * - R35
+     - The shortest gate loses full swing once t_rx is gone. The generator's own W = 0 width
+       is 105 ps at tt, 161 ps at ss_cold, 99 ps at ss_hot, 109 ps at ff_cold and 80 ps at
+       ff_hot. Shrinking W = 63 to 4.5 ns at ss_cold scales these by about 0.81, so ff_hot
+       falls near 65 ps, where the taps made runts under mismatch (R13).
+     - serious
+     - In the range change, the fixed current raised to about 1.55 times I(W = 0), so that
+       W = 0 lies between 120 ps and 250 ps at every corner.
+     - Planned: own rows for the W = 0 bounds and for full swing at every tap under mismatch.
+   * - R36
+     - At W = 0 the tester still misses on real dies. A t_rx band of +-10 ps is 10 % to 12 %
+       of a 100 ps gate before the delay law's 5 %. The drivers and taps stay outside both
+       rings (about 14 ps sigma), and each ring averages its width cell with its return cell
+       and both edge types, so the mismatch of one cell (about 5 % of W = 0) is not seen.
+     - serious
+     - t_rx within +-5 ps (aim 3 ps) in the tap redesign, read beside the second ring. The
+       specification's tester row stays as locked.
+     - Planned: tester rows under mismatch, bounded at 25 ps at W = 0 and in per cent from the
+       300 ps code up.
+   * - R37
+     - The fast ring clocks the controller faster than its timing covers. The fast ring's
+       period is about 3.4 ns at ff_hot (less after the range change), while the flow is
+       closed at a 10 ns clock and the Icarus bench covers 12.9 ns to 27.2 ns. A select
+       loaded on the ring clock cannot load while both rings stop.
+     - serious
+     - With the second ring, clk_ring constrained at 0.8 of the shortest fast-ring period at
+       the slow library corner, the ring select a pin of the row, and the divider reset on
+       every change of the select.
+     - Planned: the ``flow`` and ``logic`` benches at the new clock and ring periods.
+   * - R38
+     - Leaving test mode with two rings running leaves arbitrary states. Both back nodes run
+       free at the exit, and if back_fast is low and back_delay high when the output NORs
+       release, GATE_E rises with no launched gate and the first pulse has an undefined
+       width.
+     - moderate
+     - Both rings stopped by their loop NANDs before the output NORs release.
+     - Planned: the mode bench leaves test mode with either ring selected.

@@ -54,38 +54,53 @@ each of the two drivers and receivers adds its own term::
 2. Block decks
 ==============
 
-The table lists the decks that the model bench writes into its run folder, with what each gives
-the model. Three decks run at a time, one ngspice thread each.
+The table lists the runs that the model bench makes in its run folder, with what each gives the
+model. Every circuit is a plain deck in benches/, which the bench includes after the corner's
+header and cell netlist with a few parameters (code, stop time, gaps) set ahead of it. Loads
+that stand for a block's input are that block's own subcircuit from cir/. Three decks run at a
+time, one ngspice thread each.
 
-==============  ==================================================  ==================================
-Deck            Circuit                                             Parameters
-==============  ==================================================  ==================================
-bank            bias_ref, code_bank, the generator's input diodes   I_u, k0 (fit at W = 4, 24, 44, 62),
-                at each code, operating point                       I_fix
-gen4 to gen62   row core with lumped line loads, second gate at     a, b, c (fit)
-                fgate, W = 4, 24, 44 and 62
-ring62, ring63  the same core in ring mode                          ring step of the transistors
-line            both drivers on their full ladders with all ten     s_G, s_GD at the far tap's V_th,
-                receivers, one input edge                           driver slope, line lag
-receiver        linear ramps at s_G through 50 ohm: taps 1 to 10    d_1 to d_10; t_rx at gaps of 0.1,
-                on GATE alone, far tap on both lines a gap apart    0.3, 1 and 4 ns
-cell            delay_cell alone on diode pairs at the W = 63       edge split, rho, cell transitions
-                current and at I_fix
-segment         the segment bench                                   R, C of one segment
-taps            the tap-threshold bench                             V_1 to V_10
-tap_cin         the receiver input bench                            C_tap
-jitter          the jitter bench                                    S / (2 I^2) of each starved edge,
-                                                                    sigma_drv, sigma_rx
-far_w0 to w63   the lumped far-tap circuit from the operating       transistor widths to compare
-                point, W = 0, 15 and 63
-==============  ==================================================  ==================================
+==============  =====================  ==========================================  ==========================
+Run             Deck                   Circuit                                     Parameters
+==============  =====================  ==========================================  ==========================
+bank            bank_currents.sp       bias_ref and code_bank feeding delay_gen,   I_u, k0 (fit at W = 4, 24,
+                                       slew_bias and both drivers, one DC sweep    44, 62), I_fix
+                                       of all 64 codes
+gen4 to gen62   core_lumped.sp         row core with lumped line loads, halted     a, b, c (fit)
+                                       after the second gate at fgate, W = 4,
+                                       24, 44 and 62
+ring62, ring63  core_lumped.sp         the same core in ring mode, halted after    ring step of the
+                                       the fourth rising edge of RING_OUT          transistors
+line            line_slopes.sp         both drivers on their full ladders with     s_G, s_GD at the far
+                                       all ten receivers, one input edge           tap's V_th, driver slope,
+                                                                                   line lag
+receiver        receiver_ramps.sp      linear ramps at s_G through 50 ohm: taps    d_1 to d_10; t_rx at gaps
+                                       1 to 10 on GATE alone, far tap on both      of 0.05, 0.1, 0.3, 1, 4
+                                       lines a gap apart                           and 8 ns
+cell            cell_edges.sp          delay_cell alone at the W = 63 current      edge split, rho, cell
+                                       and at I_fix, with the generator's bias     transitions
+                                       leg, start NAND and sense inverter
+segment         segment.sp             the segment bench                           R, C of one segment
+taps            tap_threshold.sp       the tap-threshold bench                     V_1 to V_10
+tap_cin         tap_cin.sp             the receiver input bench                    C_tap
+jitter          jitter.sp              the jitter bench                            S / (2 I^2) of each
+                                                                                   starved edge, sigma_drv,
+                                                                                   sigma_rx
+far_w0 to w63   far_tap.sp             the lumped far-tap circuit from the         transistor widths to
+                                       operating point, W = 0, 15 and 63           compare
+==============  =====================  ==========================================  ==========================
 
 The law is fitted at codes that are not compared, so W = 0 and W = 63 lie just outside the
 fitted span and W = 15 inside it. A straight law missed W = 0 by 20 % (note on the law's
-form). The path offset is read at each code's generator width, though it moved by under 3 ps
-from 0.1 ns to 4 ns at every corner. The generator widths are those of the second gate,
-because the first gate from the operating point is about 30 ps short at W = 63 (note on the
-first gate).
+form). The path offset is interpolated between the gaps at each code's generator width. The
+gaps span the generator's widths at every corner, from about 80 ps (W = 0, ff_hot) to 5.6 ns
+(W = 63, ss_cold), and a width outside them stops the bench. The generator widths are those of
+the second gate, because the first gate from the operating point is about 30 ps short at
+W = 63 (note on the first gate).
+
+The runs in core_lumped.sp halt at the last edge that they time, with the stop time only as a
+bound. The same deck serves the tester bench's rings and, with the test controller placed, the
+co-simulation.
 
 3. Results
 ==========
@@ -154,30 +169,73 @@ rho                                    1.133    1.096    1.108    1.152    1.195
 The drivers' term was below 0.001 ps at every corner, because both drivers are fired together
 in the line deck and their legs are equal without mismatch.
 
+The tables above were made with the earlier block decks, whose receiver gaps ran from 0.1 ns to
+4 ns. The current decks were run at tt and ss_cold (``signoff sim``, bias_ref and code_bank from
+merged extracted netlists, delay_gen as Magic extracted it, the far-tap circuit's near taps at
+the receiver's 49.7 fF). The table gives the figures that moved.
+
+=======================================  =======  =======
+Figure                                   tt       ss_cold
+=======================================  =======  =======
+Far-tap width W = 0, transistors (ps)    165.7    254.0
+Far-tap width W = 0, model (ps)          165.3    255.9
+Far-tap width W = 63, transistors (ps)   3741     5649
+Far-tap width W = 63, model (ps)         3715     5590
+Worst width error (%)                    -0.68    -1.05
+Ring step, transistors (ps)              1770     2584
+t_rx at 0.05 ns (ps)                     56.0     76.0
+t_rx at 4 ns and 8 ns (ps)               60.0     93.1
+Cell edge ratio, W = 63 bias             1.215    1.148
+Bench CPU time (s)                       197      250
+=======================================  =======  =======
+
+t_rx stays flat from 4 ns to 8 ns, so the longest codes keep their width, and it falls below
+0.1 ns. That part of the span is used only where a generator width is under 0.1 ns, which the
+earlier runs gave at ff_hot, W = 0 (about 80 ps), so that width will move when ff_hot is run
+again. The ring step at ss_cold rose by 8 ps, 3 ps of it from the merged netlists. The rest
+comes from the ring runs halting at each RING_OUT edge, which restarts the time step there.
+At the 50 ps step limit a period at W = 63 came out 26 ps short of a 10 ps-step run without
+halts and 19 ps short with them.
+
 4. Delay-cell edge ratio
 ========================
 
 The model bench times one delay cell alone (schematic) on the bias of W = 63 and one on
-I_fix, each from a diode pair sized as in the delay generator and driven by an inverter of the
-start NAND's size. The cell is timed on a rising and on a falling input at half supply.
-cell_edge_ratio is the first stage's NMOS-starved delay over its PMOS-starved delay, both timed
-from the sharp input edge. The two starving currents are equal by design, and the ratio stays
-between 1.159 (ss_cold) and 1.251 (ff_cold), inside the own row's band of 1.0 to 1.5. The
-second stage's share is the rest of the cell's delay. It is not used for the ratio, because a
-second stage can switch before the first stage's output crosses half supply when one starving
-device is much weaker than the other (note on the cell's edge ratio).
+I_fix, each with the delay generator's own bias leg and start NAND (its other input high) and
+loaded by its sense inverter, all from cir/delay_branch.sp. The cell is timed on a rising and
+on a falling input at half supply. cell_edge_ratio is the first stage's NMOS-starved delay over
+its PMOS-starved delay, both timed from the sharp input edge. The two starving currents are
+equal by design, and the ratio stays between 1.148 (ss_cold) and 1.246 (ff_cold), inside the
+own row's band of 1.0 to 1.5. The second stage's share is the rest of the cell's delay. It is
+not used for the ratio, because a second stage can switch before the first stage's output
+crosses half supply when one starving device is much weaker than the other (note on the cell's
+edge ratio). The model bench stops on such a negative stage delay.
 
 The own row ``cell_edge_ratio`` is judged on the ``cell`` bench (benches/cell.py), which runs the
-same deck alone in about a minute, because a planted fault reruns its row at every corner. It
-gave 1.2234 at tt and 1.2514 at ff_cold (``signoff sim``), the model bench's figures.
+same deck alone in about ten seconds, because a planted fault reruns its row at every corner.
+It reads the first stage alone, so it still gives a ratio with the fault. The table gives its
+figures (``signoff sim``, bias_ref and code_bank from merged extracted netlists). Before the
+cell was driven by the start NAND, an inverter of the NAND's size drove it, and the ratios were
+0.4 % to 0.9 % higher (the table in section 3).
+
+=====================================  =======  =======  =======  =======  =======
+cell bench                             tt       ss_cold  ss_hot   ff_cold  ff_hot
+=====================================  =======  =======  =======  =======  =======
+Cell edge ratio, W = 63 bias           1.2155   1.1482   1.1853   1.2456   1.2194
+Cell edge ratio, I_fix bias            1.1281   1.0534   1.0733   1.1554   1.1604
+Cell edge ratio with the fault         3.403    4.506    3.065    3.735    3.438
+=====================================  =======  =======  =======  =======  =======
 
 The planted fault ``delay_cell_half_width`` draws both starving NMOS (XMNS1, XMNS2) at half
 width. The drawn delay generator does not use the schematic cell, so the fault leaves the
 widths alone and shows in the cell deck, in the jitter estimate and in rho. The table gives the
-figures of the model bench on a patched copy of the project outside it, one run a corner. The
-cell bench on a patched copy gave 3.4272 at tt and 4.5708 at ss_cold, the same figures. The
-ratios at tt, ss_cold, ss_hot and ff_hot were re-read from those runs' waveforms after the
-ratio was changed to the first stage, and ff_cold was run again whole.
+figures of the model bench on a patched copy of the project outside it, one run a corner, with
+the earlier cell deck. The ratios at tt, ss_cold, ss_hot and ff_hot were re-read from those
+runs' waveforms after the ratio was changed to the first stage, and ff_cold was run again whole.
+Those runs took a negative second-stage delay as zero. With the fault the second stage switches
+1.10 ns (ff_cold) and 0.79 ns (ff_hot) before the first stage's output crosses half supply
+(cell bench on a patched copy), and stage_delays, which the model bench uses, raises on those
+waveforms instead of giving the jitter figures below.
 
 =====================================  =======  =======  =======  =======  =======
 Figure with the fault                  tt       ss_cold  ss_hot   ff_cold  ff_hot

@@ -54,10 +54,12 @@ A reading that fails any of these checks gives no table:
 ==========
 
 The tester bench (``make tester CORNER=...``) simulates the ring at W = 62 and 63 as two
-ngspice jobs, times the ring from its third rising edge to the end of a 150 ns run, and
-converts each period to a DIV_OUT frequency. It then simulates the far-tap circuit (ten line
-segments and the far tap) at W = 0, 15 and 63 from the operating point and compares the
-procedure's table with those widths. W = 15 is the code nearest 300 ps at tt. The runs below
+ngspice jobs of the row-core deck benches/core_lumped.sp, which the model bench and the
+co-simulation also use. Each run times the two periods from the third rising edge of RING_OUT
+and halts just past the fifth, with a 20 ps step limit. The bench converts each period to a
+DIV_OUT frequency. It then simulates the far-tap circuit (ten line segments and the far tap)
+at W = 0, 15 and 63 from the operating point and compares the procedure's table with those
+widths. W = 15 is the code nearest 300 ps at tt. The runs below
 used the drawn bias_ref, code_bank and delay_gen extracted and the other blocks on their
 schematics, and the model's typical curve in auclane/typical_curve.csv (``signoff sim`` of the
 tester bench at the five corners with that curve). The offset was chosen earlier on the same
@@ -91,7 +93,22 @@ ff_hot     128.1 / 120.6, +6.3 %   231.4 / 224.0, +3.3 %   2782 / 2744, +1.4 %  
 
 Each corner took 5.5 to 7.5 minutes of wall time with three ngspice jobs at once and three
 corners sharing the machine, 670 to 740 CPU seconds in all and 265 to 340 CPU seconds for each
-ring run.
+ring run. Those rings ran to 150 ns and were timed from the third rising edge to the last one.
+
+The bench was run again at tt and ss_cold (``signoff sim``) with each ring halting at its fifth
+edge, bias_ref and code_bank from merged extracted netlists and the far-tap circuit's near taps
+at the receiver's 49.7 fF. The table gives those runs. The ring periods stayed within 3.6 ps of
+the earlier ones and the scale within 0.0004.
+
+=========  ===========  ===========  ==========  ==============  ============  ==========
+Corner     T62 (ns)     T63 (ns)     Worst (%)   CPU a ring (s)  CPU, all (s)  150 ns (s)
+=========  ===========  ===========  ==========  ==============  ============  ==========
+tt         16.8185      18.5893      2.37        40, 45          171           78
+ss_cold    24.6189      27.2032      3.90        31, 30          114           47
+=========  ===========  ===========  ==========  ==============  ============  ==========
+
+The last column is one ring run to 150 ns on the same netlists, W = 62 at tt and W = 63 at
+ss_cold, for comparison.
 
 5. Limitations
 ==============

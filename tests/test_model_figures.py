@@ -4,8 +4,9 @@
 import numpy as np
 import pytest
 
-from auclane.model_figures import (first_crossing, format_curve, pulse_width, read_figures,
-                                   require_rising, slope_at, stage_delays, tap_thresholds)
+from auclane.model_figures import (first_crossing, first_stage_delays, format_curve, offset_at,
+                                   pulse_width, read_figures, require_rising, slope_at,
+                                   stage_delays, tap_thresholds)
 from auclane.waveform import WaveformError
 
 VDD = 1.2
@@ -87,13 +88,39 @@ def test_stage_delays_keyed_by_starving_device():
     assert delays["fall"] == pytest.approx(4.0e-9, abs=1e-12)
 
 
-def test_second_stage_switching_early_counts_as_zero():
+def test_second_stage_switching_early_raises():
     # the output rises 1 ns before the slow first stage crosses half supply
     stage_in, mid, out = cell_waves(6.0e-9, -1.0e-9, 1.0e-9, 3.0e-9)
-    delays = stage_delays(TIME, stage_in, mid, out, VDD)
+    with pytest.raises(WaveformError, match="negative stage delay: pmos_second -1000.0 ps"):
+        stage_delays(TIME, stage_in, mid, out, VDD)
+    stage_in, mid, out = cell_waves(2.0e-9, 1.5e-9, 1.0e-9, -0.5e-9)
+    with pytest.raises(WaveformError, match="nmos_second -500.0 ps"):
+        stage_delays(TIME, stage_in, mid, out, VDD)
+
+
+def test_first_stage_delays_keyed_by_starving_device():
+    stage_in, mid, _ = cell_waves(2.0e-9, 1.5e-9, 1.0e-9, 3.0e-9)
+    delays = first_stage_delays(TIME, stage_in, mid, VDD)
+    assert delays["nmos_first"] == pytest.approx(2.0e-9, abs=1e-12)
+    assert delays["pmos_first"] == pytest.approx(1.0e-9, abs=1e-12)
+    stage_in, mid, _ = cell_waves(1.0e-9, 1.5e-9, 2.0e-9, 3.0e-9)
+    delays = first_stage_delays(TIME, stage_in, mid, VDD)
+    assert delays["nmos_first"] == pytest.approx(1.0e-9, abs=1e-12)
+    assert delays["pmos_first"] == pytest.approx(2.0e-9, abs=1e-12)
+
+
+def test_first_stage_delays_stand_where_the_second_stage_switches_early():
+    stage_in, mid, _ = cell_waves(6.0e-9, -1.0e-9, 1.0e-9, 3.0e-9)
+    delays = first_stage_delays(TIME, stage_in, mid, VDD)
     assert delays["nmos_first"] == pytest.approx(6.0e-9, abs=1e-12)
-    assert delays["pmos_second"] == 0.0
-    assert delays["rise"] == pytest.approx(5.0e-9, abs=1e-12)
+    assert delays["pmos_first"] == pytest.approx(1.0e-9, abs=1e-12)
+
+
+def test_first_stage_delays_without_rising_mid_fail():
+    stage_in, mid, _ = cell_waves(2.0e-9, 1.5e-9, 1.0e-9, 3.0e-9)
+    stuck = np.where(TIME > 5e-9, 0.0, mid)
+    with pytest.raises(WaveformError):
+        first_stage_delays(TIME, stage_in, stuck, VDD)
 
 
 def test_stage_delays_without_falling_output_fail():
@@ -107,6 +134,36 @@ def test_require_rising():
     assert require_rising("w", [1.0, 2.0, 3.0]).tolist() == [1.0, 2.0, 3.0]
     with pytest.raises(WaveformError):
         require_rising("w", [1.0, 3.0, 2.0])
+
+
+# ---- receiver path offset ------------------------------------------------------------------
+GAPS = (50e-12, 100e-12, 300e-12, 1e-9, 4e-9, 8e-9)
+OFFSETS = (58e-12, 59e-12, 59.5e-12, 60e-12, 61e-12, 65e-12)
+
+
+def test_offset_at_interpolates_between_gaps():
+    widths = [50e-12, 200e-12, 6e-9, 8e-9]
+    expected = [58e-12, 59.25e-12, 63e-12, 65e-12]
+    assert offset_at(widths, GAPS, OFFSETS) == pytest.approx(expected, abs=1e-16)
+    assert offset_at(5.6e-9, GAPS, OFFSETS) == pytest.approx([62.6e-12], abs=1e-16)
+
+
+def test_offset_at_outside_the_gaps_raises():
+    with pytest.raises(WaveformError, match="8200.0 ps is outside"):
+        offset_at([1e-9, 8.2e-9], GAPS, OFFSETS)
+    with pytest.raises(WaveformError, match="40.0 ps is outside"):
+        offset_at([40e-12], GAPS, OFFSETS)
+    with pytest.raises(WaveformError, match="outside"):
+        offset_at([float("nan")], GAPS, OFFSETS)
+
+
+def test_offset_at_garbled_gaps_fail():
+    with pytest.raises(WaveformError, match="one offset"):
+        offset_at([1e-9], GAPS, OFFSETS[:-1])
+    with pytest.raises(WaveformError, match="must rise"):
+        offset_at([1e-9], tuple(reversed(GAPS)), OFFSETS)
+    with pytest.raises(WaveformError, match="must rise"):
+        offset_at([1e-9], GAPS, OFFSETS[:-1] + (float("nan"),))
 
 
 # ---- taps bench and width table ----------------------------------------------------------

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from auclane.row_figures import (Pulse, code_figures, code_from_file, row_figures,
-                                 steady_window, tap_pulse)
+from auclane.row_figures import (Pulse, code_figures, code_from_file, extra_code_figures,
+                                 row_figures, steady_window, tap_pulse)
 from auclane.waveform import WaveformError, crossings
 
 VDD = 1.2
@@ -95,6 +95,26 @@ def test_row_figures_takes_worst_code_in_either_order():
     assert second["gated_taps"] == 9
 
 
+def test_extra_code_figures_in_ps():
+    wide_near = [Pulse(1.00e-9, 1.31e-9), Pulse(1.02e-9, 1.31e-9), Pulse(1.01e-9, 1.31e-9)]
+    for pulses in (wide_near, wide_near[::-1]):
+        figures = extra_code_figures(code_figures(pulses))
+        assert figures["code_gated_taps"] == 3
+        assert figures["width_spread_code_ps"] == pytest.approx(20)
+        assert figures["skew_code_ps"] == pytest.approx(20)
+    assert extra_code_figures(code_figures(wide_near))["width_code_ps"] == pytest.approx(300)
+    assert extra_code_figures(code_figures(wide_near[::-1]))["width_code_ps"] == pytest.approx(310)
+
+
+def test_extra_code_spread_needs_two_gated_taps():
+    figures = extra_code_figures(code_figures([None] * 9 + [Pulse(1e-9, 1.3e-9)]))
+    assert figures["code_gated_taps"] == 1
+    assert "width_spread_code_ps" not in figures
+    assert "skew_code_ps" not in figures
+    with pytest.raises(KeyError):
+        extra_code_figures({"width_spread": 5e-12})
+
+
 def test_steady_window_is_second_period():
     time = np.arange(0, 100e-9, 10e-12)
     gate = trapezoid(time, 5e-9, 25e-9) + trapezoid(time, 45e-9, 65e-9) + trapezoid(time, 85e-9, 99e-9)
@@ -125,6 +145,18 @@ def test_code_from_file_known_row(tmp_path):
     assert figures["width_spread"] == pytest.approx(18e-12, abs=0.5e-12)
     assert figures["far_width"] == pytest.approx(318e-12, abs=0.5e-12)
     assert figures["high_margin"] == pytest.approx(20e-9 - 2.045e-9 - 318e-12, abs=1e-12)
+
+
+def test_extra_code_from_file_known_row(tmp_path):
+    rises = [2.0e-9 + 3e-12 * k for k in range(10)]
+    widths = [300e-12 - 1.5e-12 * k for k in range(10)]
+    widths[4] = 312e-12
+    write_row_file(tmp_path / "row_wx.dat", rises, widths)
+    figures = extra_code_figures(code_from_file(tmp_path / "row_wx.dat", VDD))
+    assert figures["code_gated_taps"] == 10
+    assert figures["width_spread_code_ps"] == pytest.approx(312 - 286.5, abs=0.5)
+    assert figures["skew_code_ps"] == pytest.approx(27, abs=0.5)
+    assert figures["width_code_ps"] == pytest.approx(286.5, abs=0.5)
 
 
 def test_missing_file_fails(tmp_path):

@@ -8,14 +8,15 @@ import pytest
 
 from auclane import tester
 from auclane.tester import (Curve, ProcedureError, div_frequency, error_pct, read_curve,
-                            ring_period, ring_period_from_edges, scale, width_table,
-                            worst_error)
+                            ring_period, scale, width_table, worst_error)
 
 # ---- synthetic row -----------------------------------------------------------
 # The code current is (8 + 63 - W) units and the fast branch runs at 89 units. Width
 # and ring period are linear in 1/I, plus a path offset and a loop delay, with the
 # figures of the typical row (about 151 ps at W = 0, 3.7 ns at W = 63, ring step
-# 1770.77 ps, ring period 18.59 ns at W = 63).
+# 1770.77 ps, ring period 18.59 ns at W = 63). A die is slower than typical by k in
+# its starved law and its ring. Its path offset (drivers, lines and receiver) scales
+# by path_scale, which each test sets.
 BASE_UNITS = 8
 FIX_UNITS = 89
 PATH_PS = 60.0
@@ -35,21 +36,19 @@ def bowed(x, bow):
     return x + bow * (x - x_short) * (x - x_long) / (x_long - x_short)
 
 
-def row(k=1.0, bow=0.0, path_scale=None, loop_scale=None):
-    """Far-tap widths in ps and DIV_OUT frequencies in Hz of one synthetic corner."""
-    path_scale = k if path_scale is None else path_scale
-    loop_scale = k if loop_scale is None else loop_scale
+def row(k, path_scale, bow=0.0):
+    """Far-tap widths in ps and DIV_OUT frequencies in Hz of one synthetic die."""
     fix = bowed(1.0 / FIX_UNITS, bow)
     widths = [path_scale * PATH_PS + k * WIDTH_GAIN_PS * (bowed(inverse_current(code), bow) - fix)
               for code in tester.CODES]
-    periods = {code: loop_scale * LOOP_PS + k * RING_GAIN_PS * bowed(inverse_current(code), bow)
+    periods = {code: k * LOOP_PS + k * RING_GAIN_PS * bowed(inverse_current(code), bow)
                for code in (62, 63)}
     frequencies = {code: 1.0 / (64 * period * 1e-12) for code, period in periods.items()}
     return widths, frequencies
 
 
 def typical_curve():
-    widths, _ = row()
+    widths, _ = row(1.0, 1.0)
     step = RING_GAIN_PS * (inverse_current(63) - inverse_current(62))
     return Curve(step, tuple(widths))
 
@@ -61,44 +60,69 @@ def test_ring_period_from_div_out():
     assert div_frequency(15.625e-9) == pytest.approx(1e6)
 
 
-def test_ring_period_from_edges_skips_the_first_edges():
-    edges = [1.0, 3.5, 5.1, 7.1, 9.1, 11.1]
-    assert ring_period_from_edges(edges, first=3, periods=2) == pytest.approx(2.0)
-    assert ring_period_from_edges(edges, first=1, periods=2) == pytest.approx(2.02)
-
-
-def test_ring_period_from_edges_needs_enough_edges_in_order():
-    with pytest.raises(ProcedureError):
-        ring_period_from_edges([1.0, 3.0, 5.0, 7.0], first=3, periods=2)
-    with pytest.raises(ProcedureError):
-        ring_period_from_edges([1.0, 3.0, 7.0, 5.0, 9.0], first=3, periods=2)
-
-
 # ---- procedure --------------------------------------------------------------------
+# A die whose whole width, path included, scales with its ring is predicted within
+# the procedure's fixed offset of 5.5 ps at every code. 6 ps still fails a doubled
+# offset or a scale off by 1 %.
 @pytest.mark.parametrize("k", [0.75, 1.0, 1.46])
-def test_unbowed_law_gives_exact_scaled_widths(k):
+def test_unbowed_law_with_scaled_path_offset_meets_the_die(k):
     curve = typical_curve()
-    _, frequencies = row(k)
+    widths, frequencies = row(k, path_scale=k)
     assert scale(frequencies[62], frequencies[63], curve) == pytest.approx(k, rel=1e-9)
     table = width_table(frequencies[62], frequencies[63], curve)
     assert len(table) == 64
     for code in tester.CODES:
-        assert table[code] == pytest.approx(k * curve.width_ps[code] + tester.OFFSET_PS, rel=1e-9)
+        assert abs(table[code] - widths[code]) < 6.0, f"code {code}"
 
 
 @pytest.mark.parametrize("k", [0.75, 1.0, 1.46])
 @pytest.mark.parametrize("bow", [-0.03, 0.03])
 def test_bowed_law_with_scaled_path_offset_stays_inside_15_pct(k, bow):
     curve = typical_curve()
-    widths, frequencies = row(k, bow)
+    widths, frequencies = row(k, path_scale=k, bow=bow)
     table = width_table(frequencies[62], frequencies[63], curve)
     errors = {code: error_pct(table[code], widths[code]) for code in SAMPLE_CODES}
     assert abs(worst_error(errors)[1]) < 15.0
 
 
+# The receiver's and drivers' unstarved delay stays at its typical 60 ps while the
+# starved law and the ring scale by k. The procedure scales the whole curve, so it
+# misses W = 0 by +17.1 % on the slow unbowed die and by +22.8 % with the bow of
+# +3 %, against the 15 % limit.
+FIXED_PATH_MISS = pytest.mark.xfail(
+    strict=False,
+    reason="path offset held at 60 ps on a die 1.46 times slower: W = 0 predicted +17.1 % "
+           "(unbowed) and +22.8 % (bow +3 %) against the 15 % limit")
+
+
+@pytest.mark.parametrize("k, bow", [
+    pytest.param(0.75, -0.03, id="fast-bow_down"),
+    pytest.param(0.75, 0.0, id="fast-unbowed"),
+    pytest.param(0.75, 0.03, id="fast-bow_up"),
+    pytest.param(1.46, -0.03, id="slow-bow_down"),
+    pytest.param(1.46, 0.0, id="slow-unbowed", marks=FIXED_PATH_MISS),
+    pytest.param(1.46, 0.03, id="slow-bow_up", marks=FIXED_PATH_MISS),
+])
+def test_fixed_path_offset_stays_inside_15_pct(k, bow):
+    curve = typical_curve()
+    widths, frequencies = row(k, path_scale=1.0, bow=bow)
+    assert scale(frequencies[62], frequencies[63], curve) == pytest.approx(k, rel=0.05)
+    table = width_table(frequencies[62], frequencies[63], curve)
+    errors = {code: error_pct(table[code], widths[code]) for code in SAMPLE_CODES}
+    assert abs(worst_error(errors)[1]) < 15.0
+
+
+def test_fixed_path_offset_is_the_typical_one():
+    typical, _ = row(1.0, path_scale=1.0)
+    fast, _ = row(0.75, path_scale=1.0)
+    slow, _ = row(1.46, path_scale=1.0)
+    assert fast[0] - PATH_PS == pytest.approx(0.75 * (typical[0] - PATH_PS), rel=1e-9)
+    assert slow[0] - PATH_PS == pytest.approx(1.46 * (typical[0] - PATH_PS), rel=1e-9)
+
+
 def test_bowed_law_moves_the_scale_by_about_the_bow():
     curve = typical_curve()
-    _, frequencies = row(1.0, 0.03)
+    _, frequencies = row(1.0, path_scale=1.0, bow=0.03)
     assert scale(frequencies[62], frequencies[63], curve) == pytest.approx(1.026, abs=0.005)
 
 
@@ -115,14 +139,14 @@ def test_bowed_law_moves_the_scale_by_about_the_bow():
     lambda f62, f63: (f62 * 0.97, f63),
 ])
 def test_garbled_reading_fails(garble):
-    _, frequencies = row()
+    _, frequencies = row(1.0, 1.0)
     f62, f63 = garble(frequencies[62], frequencies[63])
     with pytest.raises(ProcedureError):
         width_table(f62, f63, typical_curve())
 
 
 def test_swapped_frequencies_fail():
-    _, frequencies = row()
+    _, frequencies = row(1.0, 1.0)
     with pytest.raises(ProcedureError, match="slower"):
         width_table(frequencies[63], frequencies[62], typical_curve())
 
@@ -194,7 +218,7 @@ def test_read_curve_missing_file_fails(tmp_path):
 
 
 def test_synthetic_row_matches_the_typical_figures():
-    widths, frequencies = row()
+    widths, frequencies = row(1.0, 1.0)
     assert widths[0] == pytest.approx(151.2, abs=0.5)
     assert ring_period(frequencies[63]) == pytest.approx(18.59e-9, rel=1e-3)
     assert np.all(np.diff(widths) > 0)

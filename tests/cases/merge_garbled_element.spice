@@ -1,0 +1,4 @@
+* Garbled: a line that is no element
+.subckt bad A B
+#X1 A B A B sg13_lv_nmos w=1u l=0.13u
+.ends bad

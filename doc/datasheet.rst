@@ -14,8 +14,8 @@ edges, GATE and GATE_DELAY, whose spacing is set by the 6-bit width code W. Both
 matched slope-controlled drivers, run on two shielded 2 um TopMetal2 lines and are combined at
 each of the ten taps into the pixel gate GPIX = GATE and not GATE_DELAY. The tap receivers'
 switching points fall along the row, so the far taps fire as early as the near ones although
-the line delays the edge by about 100 ps from tap 1 to tap 10. W = 0 gives the shortest gate and
-W = 63 the longest.
+the line delays the edge by about 120 ps from tap 1 to tap 10 at tt. W = 0 gives the shortest
+gate and W = 63 the longest.
 
 The spacing comes from a delay generator of current-starved double inverters. Its fast branch
 is starved by a fixed current and its delayed branch by the code current, so the cells'
@@ -85,21 +85,21 @@ At 50 MHz the input timing of section 11 applies.
 =============================
 
 The table gives the far-tap figures at the five corners. They come from the sign-off run of
-``signoff/auclane.toml`` in a clean clone (commit 0e38d32, 2026-12-21), which gave the same row
-figures as the run of commit a6a91ff on 2026-12-20. The reference, the code
-bank and the delay generator are simulated from their extracted layouts, and the slew bias, the
-drivers, the lines and the taps from their schematics with estimated wire loads.
+``signoff/auclane.toml`` by ``.ci/run`` in a clean clone of commit 24a46a2 on 2026-12-21. The
+reference, the code bank and the delay generator are simulated from their extracted layouts with
+their parallel fingers merged, and the slew bias, the drivers, the lines and the taps from their
+schematics with estimated wire loads.
 
 ==============================================  ========  =====  =======  ======  =======  ======
 Parameter                                       Limit     tt     ss_cold  ss_hot  ff_cold  ff_hot
 ==============================================  ========  =====  =======  ======  =======  ======
-Far-tap width, W = 0 (ps)                       max 300   164.6  253.8    192.8   147.5    119.7
-Far-tap width, W = 63 (ps)                      min 1000  3743   5653     3674    3617     2746
-Leading-edge skew, ten taps (ps)                max 100   13.4   74.4     15.2    22.9     18.9
-Width spread, ten taps, no mismatch (ps)        max 30    0.28   0.29     0.24    0.40     0.54
+Far-tap width, W = 0 (ps)                       max 300   166.6  254.2    193.4   149.0    120.4
+Far-tap width, W = 63 (ps)                      min 1000  3740   5647     3671    3614     2745
+Leading-edge skew, ten taps (ps)                max 100   14.0   74.8     16.3    23.2     19.1
+Width spread, ten taps, no mismatch (ps)        max 30    0.47   1.30     1.03    0.49     0.37
 Taps gated, both end codes                      10        10     10       10      10       10
 Reference settling after a 10 us ramp (ns)      max 1000  0      0        0       0        0
-Reference start from the held-off state (ns)    max 1000  65.3   37.0     12.2    88.0     61.3
+Reference start from the held-off state (ns)    max 1000  64.8   36.9     12.1    87.1     61.1
 Far-tap jitter at W = 63, .noise estimate (ps)  max 5     5.6    9.1      6.1     5.0      3.7
 ==============================================  ========  =====  =======  ======  =======  ======
 
@@ -115,9 +115,9 @@ sign-off run.
 ============================================  ========  ===============================================
 Parameter, four mismatch samples at tt        Limit     Worst sample
 ============================================  ========  ===============================================
-Width spread, ten taps, W = 0 and 63 (ps)     max 30    [[mc_width_match: row.width_spread_ps]]
-Width spread, ten taps, W = 15 (ps)           max 30    [[mc_width_match_300ps: row.width_spread_code_ps]]
-Taps gated at W = 15                          10        [[mc_gated_taps_300ps: row.code_gated_taps]]
+Width spread, ten taps, W = 0 and 63 (ps)     max 30    17.7
+Width spread, ten taps, W = 15 (ps)           max 30    17.8
+Taps gated at W = 15                          10        10
 ============================================  ========  ===============================================
 
 The model and the tester procedure are compared with the transistors at W = 0, the 300 ps code
@@ -130,9 +130,9 @@ same clean-clone sign-off run).
 ===========================================  ======  =====  =======  ======  =======  ======
 Parameter                                    Limit   tt     ss_cold  ss_hot  ff_cold  ff_hot
 ===========================================  ======  =====  =======  ======  =======  ======
-Far-tap width, W = 15, transistors (ps)      none    301.1  457.6    319.4   289.4    224.0
-Model width error, worst of three codes (%)  max 10  0.70   1.03     1.05    1.58     0.87
-Tester prediction error, worst code (%)      max 15  2.9    3.9      13.7    12.9     6.3
+Far-tap width, W = 15, transistors (ps)      none    301.8  458.6    320.5   290.0    224.1
+Model width error, worst of three codes (%)  max 10  0.68   1.05     1.11    1.44     1.05
+Tester prediction error, worst code (%)      max 15  3.1    3.9      13.95   12.9     7.1
 ===========================================  ======  =====  =======  ======  =======  ======
 
 5. Width against code
@@ -141,15 +141,15 @@ Tester prediction error, worst code (%)      max 15  2.9    3.9      13.7    12.
 The width follows I(W) = I_u (k0 + 63 - W) of the code bank through the starved cells' law
 t = a / I + b, with a small bow, so it rises slowly at small codes and steeply at large ones. The plot gives the
 model's far-tap width against the code at tt, ss_cold and ff_hot. The curves are the
-model bench's width tables at those corners (``signoff sim`` of the ``model`` bench, drawn core
-extracted, the rest schematic), plotted by ``doc/plot_width_code.py``. The model agrees with the
-far-tap circuit within 1.6 % at W = 0, 15 and 63 at the five corners.
+model bench's width tables at those corners in the sign-off run of section 4 (drawn core
+extracted, the rest schematic), plotted by ``doc/plot_width_code.py``. In the same run the model
+agrees with the far-tap circuit within 1.5 % at W = 0, 15 and 63 at the five corners.
 
 .. image:: width_code.png
 
 At a fixed code the width moves strongly with temperature, because the beta multiplier's
-current rises with temperature. At tt and 1.08 V the code nearest 300 ps is W = 10 (300.2 ps)
-at -20 C and W = 19 (303.0 ps) at 85 C (``make code300``, mismatch-free far-tap circuit, drawn core
+current rises with temperature. At tt and 1.08 V the code nearest 300 ps is W = 10 (298.0 ps)
+at -20 C and W = 19 (303.5 ps) at 85 C (``make code300``, mismatch-free far-tap circuit, drawn core
 extracted). On the first row's schematic, W = 30 gave 429 ps at -20 C and 230 ps at 85 C. The
 code table must therefore be recalibrated in the field, at the operating temperature. The ring
 periods at W = 62 and 63 are read in test mode (section 12) and the tester procedure turns them
@@ -158,7 +158,7 @@ branch, so its period step follows the starved part of the width. The part made 
 gate delay in the drivers, the lines and the tap (about 59 ps of the W = 0 width at tt) does
 not follow the ring. In the tester bench (section 12.2), from 85 C to -20 C at ss and 1.08 V
 the ring step grew 1.51 times and the W = 63 width 1.54 times, but the W = 0 width only 1.32
-times. At ff and 1.32 V the same figures were 1.31, 1.32 and 1.22. A recalibrated table is
+times. At ff and 1.32 V the same figures were 1.31, 1.32 and 1.23. A recalibrated table is
 therefore close at the long codes and carries the errors of section 12.2 at the short ones. The
 procedure has been run only at the five corners, and not at other temperatures of one process
 corner.
@@ -168,7 +168,7 @@ corner.
 
 The plot shows taps 1, 5 and 10 at W = 0 and W = 63 at tt, one period after steady state. It was
 made by ``doc/plot_row.py`` from the tt run folder of the row bench in the sign-off run of commit
-a6a91ff (drawn core extracted, the rest schematic). The three taps lie on top of each other.
+24a46a2 (drawn core extracted, the rest schematic). The three taps lie on top of each other.
 
 .. image:: row_tt.png
 
@@ -181,8 +181,8 @@ divides it by the stage's slope there. At W = 63 the estimate is 5.6 ps rms at t
 9.1 ps over the corners (section 4), over the 5 ps stretch goal at four corners. The single
 starved cell a branch dominates at W = 63, because its slow edge integrates the starving
 devices' current noise. The model bench
-estimates the short codes from the same .noise contributions: 0.84 ps at W = 0 and 0.96 ps at
-W = 15 at tt, and 1.65 ps and 1.78 ps at ss_cold.
+estimates the short codes from the same .noise contributions: 0.84 ps at W = 0 and 0.95 ps at
+W = 15 at tt, and 1.63 ps and 1.77 ps at ss_cold.
 
 8. Power
 ========
@@ -195,38 +195,38 @@ sign-off run), against the limit of 4 mW. The delay generator's bias legs take m
 
 The width at the 300 ps code under mismatch is taken at tt and 1.08 V at both temperature ends,
 in 40 samples each, against the mismatch-free run at the same condition (before trim). The
-table lists the results of the sign-off run of commit 0e38d32 (drawn core extracted).
+table lists the results of the sign-off run of commit 24a46a2 (drawn core extracted).
 
 =====================  ======  ========================  =========  ===========
 Condition              Code    Mismatch-free width (ps)  Sigma (%)  Range (%)
 =====================  ======  ========================  =========  ===========
--20 C, 1.08 V          10      300.2                     7.1        -13.4, +15.6
-85 C, 1.08 V           19      303.0                     5.1        -9.6, +10.1
+-20 C, 1.08 V          10      298.0                     6.8        -12.1, +19.4
+85 C, 1.08 V           19      303.5                     5.5        -12.0, +14.6
 =====================  ======  ========================  =========  ===========
 
 Every sample started on the 10 us supply ramp. The limit is 25 %.
 
 The whole row was also run with mismatch in four samples at tt, each at W = 0, at W = 15 (the
 code nearest 300 ps at tt) and at W = 63, in the sign-off run of section 4. The tap-to-tap width
-spread, worst of W = 0 and W = 63, was [[mc_width_match: row.width_spread_ps, samples 1 to 4]]
-ps. At W = 15 the spread was [[mc_width_match_300ps: row.width_spread_code_ps, samples 1 to 4]]
-ps, and [[mc_gated_taps_300ps: row.code_gated_taps, fewest of the four samples]] taps gated.
+spread, worst of W = 0 and W = 63, was 15.9, 16.3, 16.4 and 17.7 ps in samples 1 to 4. At
+W = 15 the spread was 15.2, 15.6, 15.7 and 17.8 ps, so the 30 ps limit is met in every sample.
+Every tap gated at W = 0, W = 15 and W = 63 in each of the four samples.
 
-The earlier sign-off run of commit 0e38d32 took the same four seeds with W = 17 (about 326 ps at
-tt) as the third code, for which the bench did not yet print a spread. Every tap gated at
-W = 0, W = 17 and W = 63 in each of the four samples, and the end-code spreads were 29.5, 30.9,
-17.0 and 23.5 ps, so the 30 ps limit was missed in one sample. Four samples cannot show that
-W = 0 gates at every tap of every die. The receivers' line inverters dominate the spread.
+The four samples use the same seeds as the earlier sign-off run of commit 0e38d32, but the core's
+netlist now holds fewer devices, so they are not expected to be the same dies. Four samples
+cannot show that W = 0 gates at every tap of every die. The receivers' line inverters dominate
+the spread.
 
 10. Receiver input and pixel load
 =================================
 
-Each tap receiver loads its line with 49.7 fF at tt (``tap_cin`` bench, 100 MHz, input low),
-48.0 to 51.2 fF over the corners, because its line inverters are sized for threshold matching.
-The drawn taps are counted in the row. The remaining pixels are modelled as 2 fF each. A row in
-which every pixel carries a full receiver (50 fF) gated every tap at tt with 48 ps of skew and
-0.70 ps of width spread (no mismatch), but gave 147 ps of skew at ss, 1.32 V, -20 C and 370 ps
-at ff, 1.08 V, 85 C (``make crossings``). Such a load is therefore not supported.
+Each tap receiver loads its line with 49.7 fF at tt, 48.0 to 51.2 fF over the corners (``tap_cin``
+deck, 100 MHz, input low, in the model bench of the sign-off run), because its line inverters
+are sized for threshold matching. The drawn taps are counted in the row. The remaining pixels
+are modelled as 2 fF each. In the sign-off run a row in which every pixel carries a full
+receiver (50 fF) gated every tap at tt with 48.1 ps of skew and 0.76 ps of width spread (no
+mismatch). At the crossing conditions it gave 147 ps of skew at ss, 1.32 V, -20 C and 370 ps at
+ff, 1.08 V, 85 C (``make crossings``). Such a load is therefore not supported.
 
 11. Input timing
 ================
@@ -236,7 +236,7 @@ gate has ended, and low until both lines have fallen. The limits below are check
 ``gate_high_margin`` and ``gate_min_times_taps`` of the sign-off configuration, which run the
 whole row (drawn core extracted, the rest schematic) with GATE_IN high and low for 10 ns each
 (50 MHz) at the five corners. Every tap gates at every corner. The high time holds for every
-code at four corners, but at ss_cold the W = 63 gate (5578 ps) ends 129 ps after GATE_IN falls,
+code at four corners, but at ss_cold the W = 63 gate (5574 ps) ends 124 ps after GATE_IN falls,
 so the widest codes at ss_cold are not met at 10 ns.
 
 ======================================  =========  =====
@@ -287,8 +287,9 @@ DIV_OUT rise follows 32 ring periods later, and each DIV_OUT period is exactly 6
 Taking test_en low stops the ring but keeps the count, so every measurement starts with a reset.
 
 The controller was simulated with the transistor ring once at tt, in the ``ring_cosim`` bench
-(W = 62, drawn core extracted, controller as Icarus co-simulation through d_cosim). DIV_OUT had a
-period of 1076.3 ns against a ring period of 16.818 ns, exactly 64 ring periods. Its
+(W = 55, drawn core extracted, controller as Icarus co-simulation through d_cosim). W = 55 is the
+shortest code whose ring period at tt is not below the 10 ns clock of the controller's flow.
+DIV_OUT had a period of 661.4 ns against a ring period of 10.334 ns, 64.0 ring periods. Its
 self-checking Icarus bench made 129 checks with no failure over ring periods of 12.9 to 27.2 ns,
 and no output was unknown after reset (``logic`` bench). Through the kit's stock OpenROAD flow on
 an 80 um core, with a 10 ns clock (the shortest ring period, 12.9 ns at ff_hot, less 20 %) and a
@@ -300,37 +301,37 @@ an 80 um core, with a 10 ns clock (the shortest ring period, 12.9 ns at ff_hot, 
 
 The tester reads the DIV_OUT frequency at W = 62 and at W = 63 and turns each into a ring period,
 T = 1 / (64 f). The period step T63 - T62 is free of the loop's own delay and of the cells'
-intrinsic delay, so its ratio s to the typical step (1770.1 ps) gives the speed of the starved
+intrinsic delay, so its ratio s to the typical step (1770.3 ps) gives the speed of the starved
 cells on the die. The width at every code is then predicted from the model's typical
 width-code curve (auclane/typical_curve.csv, made by ``make typical-curve``)::
 
-    width(W) = s curve(W) + 5.5 ps,   s = (T63 - T62) / 1770.1 ps
+    width(W) = s curve(W) + 5.5 ps,   s = (T63 - T62) / 1770.3 ps
 
 The procedure (auclane/tester.py) uses nothing that depends on the corner and never extrapolates
 the ring's local slope. It rejects a frequency that is not a positive finite number, a W = 63
 reading that is not below the W = 62 reading, a ratio T63 / (T63 - T62) outside 9 to 12.5 (10.5
 to 10.7 at the corners) and a scale outside 0.5 to 2. The table gives its errors against the
-lumped far-tap circuit at the five corners (``tester`` bench).
+lumped far-tap circuit at the five corners (``tester`` bench, sign-off run of section 4).
 
 =========  =======  ===========  ===========  ===========
 Corner     Scale    W = 0        W = 15       W = 63
 =========  =======  ===========  ===========  ===========
-tt         1.0003   +2.9 %       +2.2 %       -0.5 %
-ss_cold    1.4596   -2.8 %       -2.4 %       -3.9 %
-ss_hot     0.9688   -13.7 %      -6.6 %       -1.8 %
-ff_cold    0.98142  +12.9 %      +4.4 %       +1.0 %
-ff_hot     0.74738  +6.3 %       +3.3 %       +1.4 %
+tt         1.0003   +3.1 %       +2.3 %       -0.5 %
+ss_cold    1.4598   -2.8 %       -2.3 %       -3.9 %
+ss_hot     0.9687   -13.95 %     -6.7 %       -1.8 %
+ff_cold    0.9824   +12.9 %      +4.6 %       +1.1 %
+ff_hot     0.7472   +7.1 %       +3.5 %       +1.3 %
 =========  =======  ===========  ===========  ===========
 
 The short codes carry most of the error. About 59 ps of the typical W = 0 width is made in the
 drivers, the lines and the tap by unstarved gate delay, which follows neither the starved current
 nor the ring. The rings at ss_hot and ff_cold run within 0.2 % of each other while their W = 0
 widths differ by 29 %, so no procedure that reads only the two ring frequencies can do better
-than about 13 % at both. The 5.5 ps offset splits the error between those two corners and was
-chosen on the same runs, so the tester row is not an independent test of it. The procedure has
-not been run under mismatch or at the crossing conditions. The tester bench times the settled
-ring and converts its period to a DIV_OUT frequency, and the controller acts on the ring only in
-the ``ring_cosim`` run of section 12.1.
+than about 13 % at both. The 5.5 ps offset was chosen to split the error between those two
+corners on earlier runs of the same ring and far-tap circuits, so the tester row is not an
+independent test of it. The procedure has not been run under mismatch or at the crossing
+conditions. The tester bench times the settled ring and converts its period to a DIV_OUT
+frequency, and the controller acts on the ring only in the ``ring_cosim`` run of section 12.1.
 
 For a recalibration in the field (section 5), the same two readings are taken at the operating
 temperature and the code nearest the wanted width is picked from the new table. Its errors are
@@ -371,10 +372,9 @@ and the figures are from the runs named in the sections above.
 Row                                         Limit                   Best figure
 ==========================================  ======================  ================================
 Far-tap jitter, .noise estimate (stretch)   5 ps rms                5.6 ps at tt, 9.1 ps at ss_cold
-Leading-edge skew, design target            60 ps                   74.4 ps at ss_cold
-Width spread under mismatch, end codes      30 ps                   30.9 ps in one of four at tt
-GATE_IN high margin at 10 ns, W = 63        0 ps                    -129 ps at ss_cold
-Delay-law ratios within 5 % of tt           5 %                     +5.2 % and +5.7 % at ff_cold
+Leading-edge skew, design target            60 ps                   74.8 ps at ss_cold
+GATE_IN high margin at 10 ns, W = 63        0 ps                    -124 ps at ss_cold
+Delay-law ratios within 5 % of tt           5 %                     +5.2 % and +5.5 % at ff_cold
 Tap threshold split                         40 mV to 100 mV         32.3 mV at ss_cold
 Every pixel at the receiver's input         skew of 100 ps          370 ps at ff, 1.08 V, 85 C
 ==========================================  ======================  ================================

@@ -93,7 +93,7 @@ far_w0 to w63   far_tap.sp             the lumped far-tap circuit from the      
 The law is fitted at codes that are not compared, so W = 0 and W = 63 lie just outside the
 fitted span and W = 15 inside it. A straight law missed W = 0 by 20 % (note on the law's
 form). The path offset is interpolated between the gaps at each code's generator width. The
-gaps span the generator's widths at every corner, from about 80 ps (W = 0, ff_hot) to 5.6 ns
+gaps span the generator's widths at every corner, from about 80 ps (W = 0, ff_hot) to 5.5 ns
 (W = 63, ss_cold), and a width outside them stops the bench. The generator widths are those of
 the second gate, because the first gate from the operating point is about 30 ps short at
 W = 63 (note on the first gate).
@@ -105,42 +105,43 @@ co-simulation.
 3. Results
 ==========
 
-Every figure below comes from one ``signoff sim signoff/auclane.toml model`` run a corner,
-with the drawn core extracted and the other blocks on their schematics. The tt run is the one of
-``make typical-curve``. The transistor widths are those of the lumped far-tap circuit, started
-from the operating point and measured in the second gating period at 25 MHz. The worst error
-is the signed error of largest magnitude, and its magnitude is ``model.width_error_pct``, which
-the specification holds to 10 %. The cell edge ratio was re-read from the same runs' waveforms
-after it was changed to the first stage (note on the cell's edge ratio). Its deck did not
-change.
+Every figure below comes from the model bench's run at each corner in the clean-clone sign-off
+run of commit 24a46a2 (``.ci/run``, 2026-12-21), with the drawn core from Magic's extraction with
+its parallel fingers merged and the other blocks on their schematics. The far-tap circuit loads
+its near taps with the receiver's 49.7 fF. The tt run gave the same width-code curve and ring
+step as ``make typical-curve``. The transistor widths are those of the lumped far-tap circuit,
+started from the operating point and measured in the second gating period at 25 MHz. The worst
+error is the signed error of largest magnitude, and its magnitude is ``model.width_error_pct``,
+which the specification holds to 10 %. The bench's wall time is the span of its run folder's
+files.
 
 =======================================  =======  =======  =======  =======  =======
 Figure                                   tt       ss_cold  ss_hot   ff_cold  ff_hot
 =======================================  =======  =======  =======  =======  =======
-Far-tap width W = 0, transistors (ps)    164.8    252.2    190.6    147.5    120.6
-Far-tap width W = 0, model (ps)          164.1    254.4    191.1    149.8    119.5
-Far-tap width W = 15, transistors (ps)   301.1    457.6    319.4    289.4    224.0
-Far-tap width W = 15, model (ps)         302.2    457.8    322.8    290.2    224.9
-Far-tap width W = 63, transistors (ps)   3741     5648     3670     3614     2743
-Far-tap width W = 63, model (ps)         3715     5590     3662     3580     2731
-Worst width error (%)                    -0.70    -1.03    +1.05    +1.58    -0.87
-Ring step, transistors (ps)              1770     2576     1712     1732     1322
-Ring step, model (ps)                    1654     2510     1660     1511     1199
+Far-tap width W = 0, transistors (ps)    165.7    254.0    192.5    148.7    120.4
+Far-tap width W = 0, model (ps)          165.3    255.9    192.7    150.8    119.1
+Far-tap width W = 15, transistors (ps)   301.8    458.6    320.5    290.0    224.1
+Far-tap width W = 15, model (ps)         303.1    459.0    324.1    291.3    225.3
+Far-tap width W = 63, transistors (ps)   3741     5649     3672     3614     2745
+Far-tap width W = 63, model (ps)         3715     5590     3661     3581     2732
+Worst width error (%)                    -0.68    -1.05    +1.11    +1.44    -1.05
+Ring step, transistors (ps)              1770     2584     1714     1738     1323
+Ring step, model (ps)                    1660     2520     1666     1512     1199
 Skew, model (ps)                         18.6     77.1     20.2     26.0     21.9
 Skew from DC switching points (ps)       21.2     1.0      51.0     2.4      7.2
-Jitter W = 63, model estimate (ps)       5.37     8.56     5.81     4.79     3.52
-Jitter W = 15, model estimate (ps)       0.96     1.78     1.45     0.82     0.63
-Jitter W = 0, model estimate (ps)        0.84     1.65     1.37     0.69     0.55
-Cell edge ratio, W = 63 bias             1.223    1.159    1.195    1.251    1.225
-Bench wall time, three decks at once     5.3 min  4.6 min  4.5 min  5.7 min  5.5 min
+Jitter W = 63, model estimate (ps)       5.36     8.54     5.80     4.78     3.52
+Jitter W = 15, model estimate (ps)       0.95     1.77     1.44     0.81     0.63
+Jitter W = 0, model estimate (ps)        0.84     1.63     1.37     0.68     0.55
+Cell edge ratio, W = 63 bias             1.215    1.148    1.185    1.246    1.219
+Bench wall time, three decks at once     3.6 min  3.5 min  3.2 min  2.8 min  2.7 min
 =======================================  =======  =======  =======  =======  =======
 
-The width agrees within 1.6 % at every corner and code. The ring step of the law is 3 % to
+The width agrees within 1.5 % at every corner and code. The ring step of the law is 2.5 % to
 13 % short of the ring's own (worst at ff_cold), because the square bow flattens the law's
 slope at the longest codes more than the ring shows, so the width-code table carries the
-measured step. For comparison, the row bench of the last clean-clone sign-off run gave
-13.4, 74.4, 15.2, 22.9 and 18.9 ps of skew and the jitter bench 5.6, 9.1, 6.1, 5.0 and 3.7 ps
-at W = 63, in the order of the table. The skew from the taps' DC switching points alone gives
+measured step. For comparison, the row bench of the same sign-off run gave 14.0, 74.8, 16.3,
+23.2 and 19.1 ps of skew and the jitter bench 5.6, 9.1, 6.1, 5.0 and 3.7 ps at W = 63, in the
+order of the table. The skew from the taps' DC switching points alone gives
 1 ps at ss_cold and 51 ps at ss_hot, because the far taps' stronger NMOS also makes their
 first stage faster on the ramp by an amount that changes with the corner, so the model times
 each receiver on the ramp instead. The jitter figures are estimates from
@@ -155,47 +156,29 @@ Parameter                              tt       ss_cold  ss_hot   ff_cold  ff_ho
 I_u (uA)                               2.057    1.343    2.011    2.181    3.138
 k0                                     8.007    8.006    8.026    8.004    8.089
 I_fix / I_u                            88.98    88.99    88.91    88.98    89.02
-a (ns uA)                              76.0     72.7     70.0     82.2     88.9
-b (ps)                                 -0.3     8.9      1.0      4.3      -1.1
-c (ns uA^2)                            -178     -92      -120     -276     -385
-t_rx at 0.1 ns and 4 ns (ps)           59.7     91.4     91.7     38.7     40.7
+a (ns uA)                              75.8     72.6     69.9     82.3     89.1
+b (ps)                                 1.1      10.7     2.8      5.3      -1.0
+c (ns uA^2)                            -175     -91      -118     -277     -388
+t_rx at 0.05 ns and 8 ns (ps)          56.0     76.0     74.5     37.8     39.2
                                        60.0     93.1     94.0     39.0     41.0
 Slope at the far tap (V/ns)            0.555    0.236    0.300    1.022    0.946
 Line lag tap 1 to 10, Elmore (ps)      114.6    136.5    196.7    59.8     86.2
 Line lag tap 1 to 10, line deck (ps)   121.3    142.2    204.5    64.6     93.1
-rho                                    1.133    1.096    1.108    1.152    1.195
+rho                                    1.137    1.102    1.113    1.154    1.197
 =====================================  =======  =======  =======  =======  =======
 
 The drivers' term was below 0.001 ps at every corner, because both drivers are fired together
 in the line deck and their legs are equal without mismatch.
 
-The tables above were made with the earlier block decks, whose receiver gaps ran from 0.1 ns to
-4 ns. The current decks were run at tt and ss_cold (``signoff sim``, bias_ref and code_bank from
-merged extracted netlists, delay_gen as Magic extracted it, the far-tap circuit's near taps at
-the receiver's 49.7 fF). The table gives the figures that moved.
+The same runs' receiver waveforms, read at every gap, give t_rx equal at 4 ns and at 8 ns within
+0.01 ps at every corner, so the longest codes take it from its flat part. From 0.1 ns to 0.05 ns
+it falls by 0.9 ps (ff_cold) to 17.3 ps (ss_hot). That part of the span is used only where a
+generator width is under 0.1 ns, which in these runs is ff_hot at W = 0 (about 80 ps).
 
-=======================================  =======  =======
-Figure                                   tt       ss_cold
-=======================================  =======  =======
-Far-tap width W = 0, transistors (ps)    165.7    254.0
-Far-tap width W = 0, model (ps)          165.3    255.9
-Far-tap width W = 63, transistors (ps)   3741     5649
-Far-tap width W = 63, model (ps)         3715     5590
-Worst width error (%)                    -0.68    -1.05
-Ring step, transistors (ps)              1770     2584
-t_rx at 0.05 ns (ps)                     56.0     76.0
-t_rx at 4 ns and 8 ns (ps)               60.0     93.1
-Cell edge ratio, W = 63 bias             1.215    1.148
-Bench CPU time (s)                       197      250
-=======================================  =======  =======
-
-t_rx stays flat from 4 ns to 8 ns, so the longest codes keep their width, and it falls below
-0.1 ns. That part of the span is used only where a generator width is under 0.1 ns, which the
-earlier runs gave at ff_hot, W = 0 (about 80 ps), so that width will move when ff_hot is run
-again. The ring step at ss_cold rose by 8 ps, 3 ps of it from the merged netlists. The rest
-comes from the ring runs halting at each RING_OUT edge, which restarts the time step there.
-At the 50 ps step limit a period at W = 63 came out 26 ps short of a 10 ps-step run without
-halts and 19 ps short with them.
+The ring runs halt at each RING_OUT edge that they time, which restarts the time step there. In
+runs of the same ring deck before commit 24a46a2, which the sign-off run does not repeat, a
+period at W = 63 at the 50 ps step limit came out 26 ps short of a 10 ps-step run without halts
+and 19 ps short with them.
 
 4. Delay-cell edge ratio
 ========================
@@ -214,9 +197,10 @@ edge ratio). The model bench stops on such a negative stage delay.
 The own row ``cell_edge_ratio`` is judged on the ``cell`` bench (benches/cell.py), which runs the
 same deck alone in about ten seconds, because a planted fault reruns its row at every corner.
 It reads the first stage alone, so it still gives a ratio with the fault. The table gives its
-figures (``signoff sim``, bias_ref and code_bank from merged extracted netlists). Before the
-cell was driven by the start NAND, an inverter of the NAND's size drove it, and the ratios were
-0.4 % to 0.9 % higher (the table in section 3).
+figures in the sign-off run of section 3, and with the fault in the same run's planted-fault
+check. Before the cell was driven by the start NAND, an inverter of the NAND's size drove it,
+and the model bench gave ratios 0.4 % to 0.9 % higher (``signoff sim`` runs before commit
+24a46a2, 1.223 at tt to 1.251 at ff_cold).
 
 =====================================  =======  =======  =======  =======  =======
 cell bench                             tt       ss_cold  ss_hot   ff_cold  ff_hot

@@ -27,8 +27,9 @@ line).
 2. Constants
 ============
 
-The procedure uses the constants below. The offset and its range come from the tester bench at
-the five corners (section 4), and doc/notes/tester-path-offset.md gives the reason for it.
+The procedure uses the constants below. The offset comes from earlier runs of the tester bench
+at the five corners (section 4), and the note on the tester's path offset gives the reason for
+it.
 
 ======================  ============  ==================================================
 Constant                Value         Role
@@ -59,63 +60,56 @@ co-simulation also use. Each run times the two periods from the third rising edg
 and halts just past the fifth, with a 20 ps step limit. The bench converts each period to a
 DIV_OUT frequency. It then simulates the far-tap circuit (ten line segments and the far tap)
 at W = 0, 15 and 63 from the operating point and compares the procedure's table with those
-widths. W = 15 is the code nearest 300 ps at tt. The runs below
-used the drawn bias_ref, code_bank and delay_gen extracted and the other blocks on their
-schematics, and the model's typical curve in auclane/typical_curve.csv (``signoff sim`` of the
-tester bench at the five corners with that curve). The offset was chosen earlier on the same
-ring and far-tap runs with a development curve exact at W = 0, 15 and 63, which gave a worst
-error of 13.4 % at ss_hot and ff_cold.
+widths. W = 15 is the code nearest 300 ps at tt.
+
+The tables give the tester bench's runs in the clean-clone sign-off run of commit 24a46a2
+(``.ci/run``, 2026-12-21). They used the drawn bias_ref, code_bank and delay_gen from Magic's
+extraction with their parallel fingers merged, the other blocks on their schematics, the
+far-tap circuit's near taps at the receiver's 49.7 fF, and the model's typical curve in
+auclane/typical_curve.csv. The offset was chosen earlier on ring and far-tap runs of the five
+corners (``signoff sim``, drawn core as Magic extracted it) with a development curve exact at
+W = 0, 15 and 63, which gave a worst error of 13.4 % at ss_hot and ff_cold (note on the tester's
+path offset).
 
 The first table gives the ring readings and the scale at each corner.
 
 =========  ===========  ===========  =============  =============  =======
 Corner     T62 (ns)     T63 (ns)     DIV_OUT, 62    DIV_OUT, 63    Scale
 =========  ===========  ===========  =============  =============  =======
-tt         16.819       18.589       0.92903 MHz    0.84054 MHz    1.0003
-ss_cold    24.616       27.200       0.63475 MHz    0.57446 MHz    1.4596
-ss_hot     16.674       18.389       0.93710 MHz    0.84971 MHz    0.9688
-ff_cold    16.657       18.394       0.93807 MHz    0.84948 MHz    0.98142
-ff_hot     12.859       14.182       1.2151 MHz     1.1018 MHz     0.74738
+tt         16.818       18.589       0.92906 MHz    0.84056 MHz    1.0003
+ss_cold    24.619       27.203       0.63467 MHz    0.57438 MHz    1.4598
+ss_hot     16.675       18.390       0.93701 MHz    0.84964 MHz    0.9687
+ff_cold    16.655       18.394       0.93817 MHz    0.84946 MHz    0.9824
+ff_hot     12.858       14.181       1.2152 MHz     1.1018 MHz     0.7472
 =========  ===========  ===========  =============  =============  =======
 
 The second table gives the predicted and the transistor far-tap widths in ps, and the error of
 the prediction.
 
-=========  ======================  ======================  ======================  =======
-Corner     W = 0                   W = 15                  W = 63                  Worst
-=========  ======================  ======================  ======================  =======
-tt         169.7 / 164.8, +2.9 %   307.8 / 301.1, +2.2 %   3721 / 3741, -0.5 %     2.9 %
-ss_cold    245.0 / 252.2, -2.8 %   446.6 / 457.6, -2.4 %   5428 / 5648, -3.9 %     3.9 %
-ss_hot     164.5 / 190.6, -13.7 %  298.3 / 319.4, -6.6 %   3604 / 3670, -1.8 %     13.7 %
-ff_cold    166.6 / 147.5, +12.9 %  302.1 / 289.5, +4.4 %   3651 / 3614, +1.0 %     12.9 %
-ff_hot     128.1 / 120.6, +6.3 %   231.4 / 224.0, +3.3 %   2782 / 2744, +1.4 %     6.3 %
-=========  ======================  ======================  ======================  =======
+=========  =======================  ======================  ======================  =======
+Corner     W = 0                    W = 15                  W = 63                  Worst
+=========  =======================  ======================  ======================  =======
+tt         170.8 / 165.7, +3.1 %    308.7 / 301.8, +2.3 %   3722 / 3741, -0.5 %     3.1 %
+ss_cold    246.8 / 254.0, -2.8 %    448.0 / 458.6, -2.3 %   5429 / 5649, -3.9 %     3.9 %
+ss_hot     165.6 / 192.5, -13.95 %  299.1 / 320.5, -6.7 %   3604 / 3672, -1.8 %     13.95 %
+ff_cold    167.9 / 148.7, +12.9 %   303.3 / 290.0, +4.6 %   3655 / 3614, +1.1 %     12.9 %
+ff_hot     129.0 / 120.4, +7.1 %    232.0 / 224.1, +3.5 %   2781 / 2745, +1.3 %     7.1 %
+=========  =======================  ======================  ======================  =======
 
-Each corner took 5.5 to 7.5 minutes of wall time with three ngspice jobs at once and three
-corners sharing the machine, 670 to 740 CPU seconds in all and 265 to 340 CPU seconds for each
-ring run. Those rings ran to 150 ns and were timed from the third rising edge to the last one.
-
-The bench was run again at tt and ss_cold (``signoff sim``) with each ring halting at its fifth
-edge, bias_ref and code_bank from merged extracted netlists and the far-tap circuit's near taps
-at the receiver's 49.7 fF. The table gives those runs. The ring periods stayed within 3.6 ps of
-the earlier ones and the scale within 0.0004.
-
-=========  ===========  ===========  ==========  ==============  ============  ==========
-Corner     T62 (ns)     T63 (ns)     Worst (%)   CPU a ring (s)  CPU, all (s)  150 ns (s)
-=========  ===========  ===========  ==========  ==============  ============  ==========
-tt         16.8185      18.5893      2.37        40, 45          171           78
-ss_cold    24.6189      27.2032      3.90        31, 30          114           47
-=========  ===========  ===========  ==========  ==============  ============  ==========
-
-The last column is one ring run to 150 ns on the same netlists, W = 62 at tt and W = 63 at
-ss_cold, for comparison.
+In the sign-off run each corner took 85 to 101 s of wall time with three ngspice jobs at once,
+and ngspice reported 49 to 80 CPU seconds for each ring run. Before the rings halted at their
+fifth edge, they ran to 150 ns. In ``signoff sim`` runs before commit 24a46a2 (bias_ref and
+code_bank merged, delay_gen as Magic extracted it), one ring run to 150 ns took 78 CPU seconds
+at tt (W = 62) and 47 at ss_cold (W = 63), against 40 to 45 and 30 to 31 for the halted rings
+of the same runs.
 
 5. Limitations
 ==============
 
 The ring readings cannot tell ss_hot from ff_cold (their periods lie within 0.2 %), while
 their W = 0 widths differ by 29 %, so the short codes carry about 13 % of error at those two
-corners whatever the procedure. The margin to 15 % there is 1.3 %. The model's typical width
-at W = 0 lies 0.7 ps below the transistor width at tt. The bench converts
-each ring period to a DIV_OUT frequency by arithmetic, and the test controller does not act in
-it. Mismatch and the crossing conditions have not been run through the procedure.
+corners whatever the procedure. In the sign-off run the margin to 15 % is 1.05 % at ss_hot and
+2.1 % at ff_cold. The model's typical width at W = 0 lies 0.4 ps below the transistor width at
+tt. The bench converts each ring period to a DIV_OUT frequency by arithmetic, and the test
+controller does not act in it. Mismatch and the crossing conditions have not been run through
+the procedure.

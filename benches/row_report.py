@@ -53,7 +53,7 @@ def main(argv):
     print(f"Whole row, {folder.name}")
     for name, label, unit in FIGURES + EXTRA:
         if name in figures:
-            print(f"  {label:<44s} {figures[name]:>10.4g} {unit}")
+            print(f"  {label:<44s} {figures[name]:>10.5g} {unit}")
     return 0
 
 

@@ -300,7 +300,7 @@ for it.
      - serious
      - The row bench prints the tap-to-tap spread at its extra code
        (``row.width_spread_code_ps``). The mismatch rows of the whole row run at W = 15, the
-       code nearest 300 ps at tt (301.1 ps at the far tap of the row bench, no mismatch). The
+       code nearest 300 ps at tt (301.8 ps on the far-tap circuit without mismatch). The
        datasheet gives the mismatch spread beside the mismatch-free one, states the sample
        count and limits the temperature claim to the tester bench's corners.
      - Rows ``mc_width_match``, ``mc_width_match_300ps`` and ``mc_gated_taps_300ps``, four

@@ -29,8 +29,8 @@ def test_prints_every_figure(tmp_path, capsys):
     make_run(tmp_path)
     assert row_report.main(["row_report.py", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "3743 ps" in out
-    assert "1.583 mW" in out
+    assert "3742.8 ps" in out
+    assert "1.5829 mW" in out
     assert "extra code" not in out
 
 

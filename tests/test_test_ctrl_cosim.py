@@ -55,3 +55,24 @@ def test_bad_node_fails(tmp_path):
     vvp.write_text("")
     with pytest.raises(ValueError, match="bad node"):
         test_ctrl_cosim.instance(vvp, div_out="div out")
+
+
+def test_instance_names_the_vvp_from_the_run_folder(tmp_path):
+    run = tmp_path / "run"
+    (run / "logic").mkdir(parents=True)
+    vvp = run / "logic" / "test_ctrl.vvp"
+    vvp.write_text("")
+    text = test_ctrl_cosim.instance(vvp, folder=run)
+    assert 'sim_args=["logic/test_ctrl.vvp"]' in text
+    assert str(tmp_path) not in text
+
+
+def test_instance_refuses_a_path_that_ngspice_would_lower(tmp_path):
+    upper = tmp_path / "Run"
+    upper.mkdir()
+    vvp = upper / "test_ctrl.vvp"
+    vvp.write_text("")
+    with pytest.raises(ValueError, match="lower the case"):
+        test_ctrl_cosim.instance(vvp)
+    # named from its own folder the path has no capital left
+    assert 'sim_args=["test_ctrl.vvp"]' in test_ctrl_cosim.instance(vvp, folder=upper)

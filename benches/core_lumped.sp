@@ -7,6 +7,7 @@ Auclane row core with lumped lines: generator widths, test ring and divider
 * GATE_DELAY_E (gates), RING_OUT (ring) or DIV_OUT (controller), and stop only
 * bounds it.
 .include $ROOT/cir/row_core.sp
+.include $ROOT/benches/test_ctrl_cosim.sp
 
 .csparam ring_cs       = 'ring'
 .csparam controller_cs = 'controller'
@@ -48,6 +49,7 @@ XCLD   line_d   0 cparasitic c='c_row'
 Vrst   rsrc  0 pwl(0 {vdd} 2n {vdd} 2.1n 0 5n 0 5.1n {vdd})
 Rrst   rsrc  rst_n 50
 XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 ring_en ring_out line_g line_d  row_core
+XCTRL  0 ring_out rst_n test_en ring_en div_out done  test_ctrl_cosim
 .else
 XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out line_g line_d  row_core
 XCRING ring_out 0 cparasitic c=5f

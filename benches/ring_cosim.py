@@ -35,9 +35,8 @@ def main():
     folder, header, netlist, vdd = inputs["folder"], inputs["header"], inputs["netlist"], inputs["vdd"]
 
     try:
-        vvp = test_ctrl_cosim.compile(folder)
-        controller = test_ctrl_cosim.instance(vvp, clk_ring="ring_out", folder=folder)
-        deck = f"{header}\n.include {netlist}\n{controller}\n{far_tap.deck_text('core_lumped.sp', PARAMETERS)}"
+        test_ctrl_cosim.compile(folder)
+        deck = f"{header}\n.include {netlist}\n{far_tap.deck_text('core_lumped.sp', PARAMETERS)}"
         far_tap.write_spiceinit(folder)
         (folder / "ring_cosim.sp").write_text(deck)
 

@@ -12,6 +12,6 @@ stayed at their unknown level and the ring was never enabled. Plain decks do not
 because the sign-off links such files into the run folder, but a command bench writes its own
 deck.
 
-Fix: test_ctrl_cosim.instance() names the compiled file relative to the folder in which ngspice
-runs, which the co-simulation bench passes, and raises when the path it would write still holds
-a capital letter.
+Fix: the controller's wrapper is a plain subcircuit, benches/test_ctrl_cosim.sp, whose
+sim_args names test_ctrl.vvp without a folder. The co-simulation bench compiles the controller
+into the folder in which ngspice runs, so the name holds no capital wherever the run folder is.

@@ -33,7 +33,6 @@ def main():
         return 2
 
     try:
-        far_tap.write_spiceinit(folder)
         widths = {}
         code = FIRST_CODE
         for _ in range(MAX_RUNS):

@@ -70,15 +70,15 @@ def ngspice(folder, name, timeout=1800):
     return text
 
 
-def deck_text(name, parameters):
-    """A bench deck of benches/ with $ROOT set and its title line dropped.
+def bench_deck(header, netlist, name, parameters):
+    """The sign-off header and netlist, then a bench deck of benches/ with its parameters.
 
-    The title line goes because the sign-off header ahead of it carries the deck's
-    title. parameters become .param lines ahead of the circuit.
+    The deck's title line goes because the header ahead of it carries the title, and
+    $ROOT is set. parameters become .param lines ahead of the circuit.
     """
     text = (ROOT / "benches" / name).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
     values = "\n".join(f".param {key} = {value:.12g}" for key, value in parameters.items())
-    return f"{values}\n{text}"
+    return f"{header}\n.include {netlist}\n{values}\n{text}"
 
 
 def run(folder, name, header, netlist, fgate, code, ramp=True, periods=PERIODS, max_step=None):
@@ -104,7 +104,7 @@ def run(folder, name, header, netlist, fgate, code, ramp=True, periods=PERIODS, 
         "tstop": gate_start + periods / fgate,
         "max_step": max_step or (RAMP_MAX_STEP if ramp else MAX_STEP),
     }
-    deck = f"{header}\n.include {netlist}\n{deck_text('far_tap.sp', parameters)}"
+    deck = bench_deck(header, netlist, "far_tap.sp", parameters)
     (run_folder / f"{name}.sp").write_text(deck)
     text = ngspice(run_folder, name)
     log = run_folder / f"{name}.log"

@@ -32,7 +32,6 @@ def main():
         code = recorded_code(read_record(CODE_RECORD), temp, vdd).code
         print(f"code = {code}")
 
-        far_tap.write_spiceinit(folder)
         # The twin starts from its operating point. With the ramp's time step it gives the
         # same width as from the ramp, and only the sample has to show its start-up.
         iref, sample_data = far_tap.run(folder, "sample", header, netlist, fgate, code)

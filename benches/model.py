@@ -45,8 +45,7 @@ class BenchError(RuntimeError):
 # ---- simulation ----------------------------------------------------------------
 def simulate(folder, name, header, netlist, deck, parameters=None):
     """Run one deck of benches/ with its parameters and return its log text."""
-    text = f"{header}\n.include {netlist}\n{far_tap.deck_text(deck, parameters or {})}"
-    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(far_tap.bench_deck(header, netlist, deck, parameters or {}))
     return far_tap.ngspice(folder, name)
 
 

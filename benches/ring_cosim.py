@@ -36,7 +36,7 @@ def main():
 
     try:
         test_ctrl_cosim.compile(folder)
-        deck = f"{header}\n.include {netlist}\n{far_tap.deck_text('core_lumped.sp', PARAMETERS)}"
+        deck = far_tap.bench_deck(header, netlist, "core_lumped.sp", PARAMETERS)
         far_tap.write_spiceinit(folder)
         (folder / "ring_cosim.sp").write_text(deck)
 
@@ -48,7 +48,7 @@ def main():
         time, waves = read_wrdata(folder / "core_lumped.dat", ["v(ring_out)", "v(div_out)"])
         figures = ring_divide(time, waves["v(ring_out)"], waves["v(div_out)"], vdd)
     except (test_ctrl_cosim.CompileError, far_tap.SimulationError, WaveformError,
-            FileNotFoundError, ValueError, subprocess.TimeoutExpired) as error:
+            FileNotFoundError, subprocess.TimeoutExpired) as error:
         print(f"ring_cosim: {error}", file=sys.stderr)
         return 1
 

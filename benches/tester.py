@@ -49,7 +49,7 @@ def cpu_seconds(text, name):
 def ring(folder, header, netlist, code):
     """Ring period in seconds and ngspice's CPU seconds at one code."""
     name = f"ring_w{code}"
-    deck = f"{header}\n.include {netlist}\n{far_tap.deck_text('core_lumped.sp', {'code': code, **RING})}"
+    deck = far_tap.bench_deck(header, netlist, "core_lumped.sp", {"code": code, **RING})
     (folder / f"{name}.sp").write_text(deck)
     text = far_tap.ngspice(folder, name, timeout=3600)
     period = read_figures(text, ["ring_period_ps"])["ring_period_ps"] * 1e-12

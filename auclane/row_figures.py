@@ -45,15 +45,28 @@ def tap_pulse(time, value, vdd, start, stop):
     return Pulse(rises[0], falls[0])
 
 
-def code_figures(pulses, gate_fall=None):
+def pulse_count(time, value, vdd, start, stop):
+    """Rising half-supply crossings of one tap output inside [start, stop)."""
+    inside = (time >= start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"no samples between {start:g} s and {stop:g} s")
+    return int(crossings(time[inside], value[inside], vdd / 2, "rise").size)
+
+
+def code_figures(pulses, gate_fall=None, counts=None):
     """Figures of one code from the ten taps' pulses (None where a tap had none).
 
     gate_fall is GATE_IN's falling edge in the same period. Every tap whose pulse
     has ended before it cannot have had its gate cut by GATE falling, so the
-    high-time margin is that edge less the latest pulse end.
+    high-time margin is that edge less the latest pulse end. counts holds each
+    tap's rising crossings over the whole period, which a second pulse at
+    GATE_IN's fall would raise to two.
     """
     gated = [pulse for pulse in pulses if pulse is not None]
     result = {"gated_taps": len(gated)}
+    if counts is not None:
+        result["pulses_min"] = min(counts)
+        result["pulses_max"] = max(counts)
     if gate_fall is not None and gated:
         result["high_margin"] = gate_fall - max(pulse.fall for pulse in gated)
     if len(gated) >= 2:
@@ -78,6 +91,9 @@ def row_figures(short, long):
             figures[f"{name}_ps"] = max(short[name], long[name]) * 1e12
     if "high_margin" in short and "high_margin" in long:
         figures["high_margin_ps"] = min(short["high_margin"], long["high_margin"]) * 1e12
+    if "pulses_min" in short and "pulses_min" in long:
+        figures["pulses_min"] = min(short["pulses_min"], long["pulses_min"])
+        figures["pulses_max"] = max(short["pulses_max"], long["pulses_max"])
     return figures
 
 
@@ -115,5 +131,7 @@ def code_from_file(path, vdd, taps=10):
     time, waves = read_wrdata(path, names)
     start, stop = steady_window(time, waves["v(gate_in)"], vdd)
     gate_fall = gate_fall_time(time, waves["v(gate_in)"], vdd, start, stop)
-    pulses = [tap_pulse(time, waves[f"v(gpix{k})"], vdd, start, stop) for k in range(1, taps + 1)]
-    return code_figures(pulses, gate_fall)
+    outputs = [waves[f"v(gpix{k})"] for k in range(1, taps + 1)]
+    pulses = [tap_pulse(time, value, vdd, start, stop) for value in outputs]
+    counts = [pulse_count(time, value, vdd, start, stop) for value in outputs]
+    return code_figures(pulses, gate_fall, counts)

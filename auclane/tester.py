@@ -24,10 +24,10 @@ OFFSET_PS = 5.5
 # taken as garbled.
 SCALE_RANGE = (0.5, 2.0)
 
-# T63 / (T63 - T62) is set by the bank's base count and the loop delay, 10.5 to 10.7
-# at the sign-off corners. A misread digit in either frequency moves it far more
-# than the corners do.
-SHAPE_RANGE = (9.0, 12.5)
+# T63 / (T63 - T62) is set by the bank's base count and the loop delay, 14.1 to 14.5
+# at the sign-off corners with a base of 11 units. A misread digit in either frequency
+# moves it far more than the corners do.
+SHAPE_RANGE = (12.0, 16.5)
 
 
 class ProcedureError(ValueError):

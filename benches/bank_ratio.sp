@@ -3,17 +3,16 @@ bank_ratio
 * bank_ratio.sp   Code bank output currents at both end codes
 * ---------------------------------------------------------------------------
 .include $ROOT/cir/bias_ref.sp
+.include $ROOT/cir/slew_bias.sp
+.include $ROOT/cir/delay_branch.sp
 
-* ---- supplies --------------------------------------------------------------
-* Each output's load diode returns to its own ground, so that its current is
-* the output current.
-Vsupply  vdd        0  pwl(0 0 1u 0 11u {vdd})
-Vcode    gnd_code   0  0
-Vfix     gnd_fix    0  0
+* ---- supply -----------------------------------------------------------------
+Vsupply  vdd  0  pwl(0 0 1u 0 11u {vdd})
 
-* ---- reference, with slew_bias's floor diode (XMNF) on IFLOOR ---------------
+* ---- reference, with slew_bias on IFLOOR ------------------------------------
+* The slope outputs sink their current from the supply.
 Xref     vdd  0  ibank  ifloor  bias_ref
-XLS      ifloor  ifloor  0  0  sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+Xslew    vdd  0  ifloor  vdd  vdd  slew_bias
 
 * ---- code pins: 0 until 15 us, then 63 --------------------------------------
 Vw       wsrc  0  pwl(0 0 15u 0 15.0001u {vdd})
@@ -24,17 +23,20 @@ Rw3      wsrc  w3  50
 Rw4      wsrc  w4  50
 Rw5      wsrc  w5  50
 
-* ---- bank and the delay generator's input diodes (XNDD, XNDF) ----------------
+* ---- bank and the delay generator's bias legs -------------------------------
+* A 0 V source in each output reads its current.
 Xbank  vdd  0  ibank  w0 w1 w2 w3 w4 w5  icode  ifix  code_bank
-XLC    icode  icode  gnd_code  0  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-XLF    ifix   ifix   gnd_fix   0  sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
+Vcode  icode  icode_leg  0
+Vfix   ifix   ifix_leg   0
+Xcode  vdd  0  icode_leg  vbp_code  branch_bias
+Xfix   vdd  0  ifix_leg   vbp_fix   branch_bias
 
 .control
 option method=gear reltol=1e-4
 save i(vcode) i(vfix)
 tran 5n 20u 0 20n
 
-* ---- currents at each code ---------------------------------------------------
+* ---- currents at each code --------------------------------------------------
 * A failed measure keeps its old value, so a negative start marks a failure.
 let icode_low = -1
 let icode_high = -1

@@ -17,9 +17,10 @@ MAX_STEP = 50e-12
 # The second gate is the one measured, and it ends within half a period.
 PERIODS = 1.5
 
-# Code nearest 300 ps at the far tap at tt, started from the operating point (301.8 ps; W = 14
-# gave 290.5 ps, same circuit, drawn core extracted and merged)
-CODE_300 = 15
+# Code nearest 300 ps at the far tap at tt, started from the operating point, with the
+# bank's base of 11 units and fixed group of 109 (the generator alone gives 296.6 ps at
+# W = 16 and 307.8 ps at W = 17)
+CODE_300 = 16
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 

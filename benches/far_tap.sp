@@ -71,7 +71,7 @@ XCD8   d8 0 cparasitic c=49.7f
 XCD9   d9 0 cparasitic c=49.7f
 
 * ---- far tap and its pixel -----------------------------------------------------------
-XTAP   vdd 0 g10 d10 gpix tap_rx wp={tap_wp10} wn={tap_wn10}
+XTAP   vdd 0 g10 d10 gpix tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
 XPIX   0 gpix 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCPIX  gpix 0 cparasitic c=3f
 

@@ -79,7 +79,7 @@ XSEG7  g6 g7  0 0 0 row_segment
 XSEG8  g7 g8  0 0 0 row_segment
 XSEG9  g8 g9  0 0 0 row_segment
 XSEG10 g9 g10 0 0 0 row_segment
-XTAP   vdd 0 g10 0 tpix tap_rx wp={tap_wp10} wn={tap_wn10}
+XTAP   vdd 0 g10 0 tpix tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
 XCPIX  tpix 0 cparasitic c=8f
 
 .control

@@ -33,16 +33,16 @@ XSEG7  g6 g7  d6 d7  0  row_segment
 XSEG8  g7 g8  d7 d8  0  row_segment
 XSEG9  g8 g9  d8 d9  0  row_segment
 XSEG10 g9 g10 d9 d10 0  row_segment
-XTAP1  vdd 0 g1  d1  gpix1  tap_rx wp={tap_wp1}  wn={tap_wn1}
-XTAP2  vdd 0 g2  d2  gpix2  tap_rx wp={tap_wp2}  wn={tap_wn2}
-XTAP3  vdd 0 g3  d3  gpix3  tap_rx wp={tap_wp3}  wn={tap_wn3}
-XTAP4  vdd 0 g4  d4  gpix4  tap_rx wp={tap_wp4}  wn={tap_wn4}
-XTAP5  vdd 0 g5  d5  gpix5  tap_rx wp={tap_wp5}  wn={tap_wn5}
-XTAP6  vdd 0 g6  d6  gpix6  tap_rx wp={tap_wp6}  wn={tap_wn6}
-XTAP7  vdd 0 g7  d7  gpix7  tap_rx wp={tap_wp7}  wn={tap_wn7}
-XTAP8  vdd 0 g8  d8  gpix8  tap_rx wp={tap_wp8}  wn={tap_wn8}
-XTAP9  vdd 0 g9  d9  gpix9  tap_rx wp={tap_wp9}  wn={tap_wn9}
-XTAP10 vdd 0 g10 d10 gpix10 tap_rx wp={tap_wp10} wn={tap_wn10}
+XTAP1  vdd 0 g1  d1  gpix1  tap_rx wp={tap_wp1}  wn={tap_wn1}  lpmos={tap_lp1}  lnmos={tap_ln1}
+XTAP2  vdd 0 g2  d2  gpix2  tap_rx wp={tap_wp2}  wn={tap_wn2}  lpmos={tap_lp2}  lnmos={tap_ln2}
+XTAP3  vdd 0 g3  d3  gpix3  tap_rx wp={tap_wp3}  wn={tap_wn3}  lpmos={tap_lp3}  lnmos={tap_ln3}
+XTAP4  vdd 0 g4  d4  gpix4  tap_rx wp={tap_wp4}  wn={tap_wn4}  lpmos={tap_lp4}  lnmos={tap_ln4}
+XTAP5  vdd 0 g5  d5  gpix5  tap_rx wp={tap_wp5}  wn={tap_wn5}  lpmos={tap_lp5}  lnmos={tap_ln5}
+XTAP6  vdd 0 g6  d6  gpix6  tap_rx wp={tap_wp6}  wn={tap_wn6}  lpmos={tap_lp6}  lnmos={tap_ln6}
+XTAP7  vdd 0 g7  d7  gpix7  tap_rx wp={tap_wp7}  wn={tap_wn7}  lpmos={tap_lp7}  lnmos={tap_ln7}
+XTAP8  vdd 0 g8  d8  gpix8  tap_rx wp={tap_wp8}  wn={tap_wn8}  lpmos={tap_lp8}  lnmos={tap_ln8}
+XTAP9  vdd 0 g9  d9  gpix9  tap_rx wp={tap_wp9}  wn={tap_wn9}  lpmos={tap_lp9}  lnmos={tap_ln9}
+XTAP10 vdd 0 g10 d10 gpix10 tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
 XPIX1  0 gpix1  0 0  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPIX2  0 gpix2  0 0  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPIX3  0 gpix3  0 0  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

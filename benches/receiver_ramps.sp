@@ -42,16 +42,16 @@ Rtd7   low   td7  50
 Rtd8   low   td8  50
 Rtd9   low   td9  50
 Rtd10  low   td10 50
-XTAP1  vdd 0 tg1  td1  tpix1  tap_rx wp={tap_wp1}  wn={tap_wn1}
-XTAP2  vdd 0 tg2  td2  tpix2  tap_rx wp={tap_wp2}  wn={tap_wn2}
-XTAP3  vdd 0 tg3  td3  tpix3  tap_rx wp={tap_wp3}  wn={tap_wn3}
-XTAP4  vdd 0 tg4  td4  tpix4  tap_rx wp={tap_wp4}  wn={tap_wn4}
-XTAP5  vdd 0 tg5  td5  tpix5  tap_rx wp={tap_wp5}  wn={tap_wn5}
-XTAP6  vdd 0 tg6  td6  tpix6  tap_rx wp={tap_wp6}  wn={tap_wn6}
-XTAP7  vdd 0 tg7  td7  tpix7  tap_rx wp={tap_wp7}  wn={tap_wn7}
-XTAP8  vdd 0 tg8  td8  tpix8  tap_rx wp={tap_wp8}  wn={tap_wn8}
-XTAP9  vdd 0 tg9  td9  tpix9  tap_rx wp={tap_wp9}  wn={tap_wn9}
-XTAP10 vdd 0 tg10 td10 tpix10 tap_rx wp={tap_wp10} wn={tap_wn10}
+XTAP1  vdd 0 tg1  td1  tpix1  tap_rx wp={tap_wp1}  wn={tap_wn1}  lpmos={tap_lp1}  lnmos={tap_ln1}
+XTAP2  vdd 0 tg2  td2  tpix2  tap_rx wp={tap_wp2}  wn={tap_wn2}  lpmos={tap_lp2}  lnmos={tap_ln2}
+XTAP3  vdd 0 tg3  td3  tpix3  tap_rx wp={tap_wp3}  wn={tap_wn3}  lpmos={tap_lp3}  lnmos={tap_ln3}
+XTAP4  vdd 0 tg4  td4  tpix4  tap_rx wp={tap_wp4}  wn={tap_wn4}  lpmos={tap_lp4}  lnmos={tap_ln4}
+XTAP5  vdd 0 tg5  td5  tpix5  tap_rx wp={tap_wp5}  wn={tap_wn5}  lpmos={tap_lp5}  lnmos={tap_ln5}
+XTAP6  vdd 0 tg6  td6  tpix6  tap_rx wp={tap_wp6}  wn={tap_wn6}  lpmos={tap_lp6}  lnmos={tap_ln6}
+XTAP7  vdd 0 tg7  td7  tpix7  tap_rx wp={tap_wp7}  wn={tap_wn7}  lpmos={tap_lp7}  lnmos={tap_ln7}
+XTAP8  vdd 0 tg8  td8  tpix8  tap_rx wp={tap_wp8}  wn={tap_wn8}  lpmos={tap_lp8}  lnmos={tap_ln8}
+XTAP9  vdd 0 tg9  td9  tpix9  tap_rx wp={tap_wp9}  wn={tap_wn9}  lpmos={tap_lp9}  lnmos={tap_ln9}
+XTAP10 vdd 0 tg10 td10 tpix10 tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
 
 * ---- far-tap copies, one a gap ------------------------------------------------------------
 Rg1    ramp  g1 50
@@ -66,12 +66,12 @@ Rd3    ds3   d3 50
 Rd4    ds4   d4 50
 Rd5    ds5   d5 50
 Rd6    ds6   d6 50
-XRX1   vdd 0 g1 d1 gpix1  tap_rx wp={tap_wp10} wn={tap_wn10}
-XRX2   vdd 0 g2 d2 gpix2  tap_rx wp={tap_wp10} wn={tap_wn10}
-XRX3   vdd 0 g3 d3 gpix3  tap_rx wp={tap_wp10} wn={tap_wn10}
-XRX4   vdd 0 g4 d4 gpix4  tap_rx wp={tap_wp10} wn={tap_wn10}
-XRX5   vdd 0 g5 d5 gpix5  tap_rx wp={tap_wp10} wn={tap_wn10}
-XRX6   vdd 0 g6 d6 gpix6  tap_rx wp={tap_wp10} wn={tap_wn10}
+XRX1   vdd 0 g1 d1 gpix1  tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
+XRX2   vdd 0 g2 d2 gpix2  tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
+XRX3   vdd 0 g3 d3 gpix3  tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
+XRX4   vdd 0 g4 d4 gpix4  tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
+XRX5   vdd 0 g5 d5 gpix5  tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
+XRX6   vdd 0 g6 d6 gpix6  tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
 
 * ---- pixel loads --------------------------------------------------------------------------
 * Every receiver drives its pixel's enable switch and 3 fF of wire, as in the row.

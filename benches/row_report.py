@@ -16,6 +16,7 @@ FIGURES = (
     ("width_spread_ps", "Width spread, 10 taps", "ps"),
     ("gated_taps", "Taps gated, fewest of both codes", ""),
     ("high_margin_ps", "Last tap's pulse end before GATE_IN falls", "ps"),
+    ("pulses_max", "Pulses a period, most at any tap", ""),
     ("power_mw", "Supply power", "mW"),
 )
 EXTRA = (

@@ -9,8 +9,8 @@ Vg1    g1  0 dc 0 ac 1
 Vgd1   gd1 0 dc 0 ac 1
 Vg10   g10  0 dc 0 ac 1
 Vgd10  gd10 0 dc 0 ac 1
-X1   vdd 0 g1  gd1  p1  tap_rx wp={tap_wp1}  wn={tap_wn1}
-X10  vdd 0 g10 gd10 p10 tap_rx wp={tap_wp10} wn={tap_wn10}
+X1   vdd 0 g1  gd1  p1  tap_rx wp={tap_wp1}  wn={tap_wn1}  lpmos={tap_lp1}  lnmos={tap_ln1}
+X10  vdd 0 g10 gd10 p10 tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
 
 * each tap drives its pixel's enable switch, as in the row
 XPIX1  0 p1  0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -33,11 +33,14 @@ XW5    ICODE   W5      drain5  VDD  sg13_lv_pmos w=32u  l=0.13u ng=32  as=6.38p 
 * ---------------------------------------------------------------------------
 * Base and fixed units
 * ---------------------------------------------------------------------------
-* The base group keeps ICODE at 8 units with every bit high. The series devices are always on
-* and copy the code switches' drop, so all outputs keep the same ratio.
-XK     drain_base  IBANK  VDD         VDD  sg13_lv_pmos w=8u    l=3u    ng=8    as=1.82p   ad=1.52p   ps=13.64u   pd=11.04u   $ 8 units, k0
-XKS    ICODE       VSS    drain_base  VDD  sg13_lv_pmos w=8u    l=0.13u ng=8    as=1.82p   ad=1.52p   ps=13.64u   pd=11.04u   $ matches the code switches
-XF     drain_fix   IBANK  VDD         VDD  sg13_lv_pmos w=89u   l=3u    ng=89   as=17.06p  ad=17.06p  ps=124.12u  pd=124.12u  $ 89 units, 1.25 times ICODE at W = 0
-XFS    IFIX        VSS    drain_fix   VDD  sg13_lv_pmos w=89u   l=0.13u ng=89   as=17.06p  ad=17.06p  ps=124.12u  pd=124.12u  $ matches the code switches
+* The base group of 11 units stays on with every bit high and sets the widest gate, under
+* 4.5 ns at ss_cold. The fixed group is 109 units, 1.47 times ICODE at W = 0. The shortest
+* gate is the difference of the two cells' delays at 74 and 109 units, and this ratio holds
+* it between 120 and 250 ps at every corner. The series devices are always on and copy the
+* code switches' drop, so all outputs keep the same ratio.
+XK     drain_base  IBANK  VDD         VDD  sg13_lv_pmos w=11u   l=3u    ng=11   as=2.24p   ad=2.24p   ps=16.48u   pd=16.48u   $ 11 units, k0
+XKS    ICODE       VSS    drain_base  VDD  sg13_lv_pmos w=11u   l=0.13u ng=11   as=2.24p   ad=2.24p   ps=16.48u   pd=16.48u   $ matches the code switches
+XF     drain_fix   IBANK  VDD         VDD  sg13_lv_pmos w=109u  l=3u    ng=109  as=20.86p  ad=20.86p  ps=151.72u  pd=151.72u  $ 109 units
+XFS    IFIX        VSS    drain_fix   VDD  sg13_lv_pmos w=109u  l=0.13u ng=109  as=20.86p  ad=20.86p  ps=151.72u  pd=151.72u  $ matches the code switches
 
 .ends code_bank

@@ -23,15 +23,15 @@ XSEG9  g8 g9  d8 d9  VSS  row_segment
 XSEG10 g9 g10 d9 d10 VSS  row_segment
 
 * ---- taps --------------------------------------------------------------------
-XTAP1  VDD VSS g1  d1  GPIX1  tap_rx wp={tap_wp1}  wn={tap_wn1}
-XTAP2  VDD VSS g2  d2  GPIX2  tap_rx wp={tap_wp2}  wn={tap_wn2}
-XTAP3  VDD VSS g3  d3  GPIX3  tap_rx wp={tap_wp3}  wn={tap_wn3}
-XTAP4  VDD VSS g4  d4  GPIX4  tap_rx wp={tap_wp4}  wn={tap_wn4}
-XTAP5  VDD VSS g5  d5  GPIX5  tap_rx wp={tap_wp5}  wn={tap_wn5}
-XTAP6  VDD VSS g6  d6  GPIX6  tap_rx wp={tap_wp6}  wn={tap_wn6}
-XTAP7  VDD VSS g7  d7  GPIX7  tap_rx wp={tap_wp7}  wn={tap_wn7}
-XTAP8  VDD VSS g8  d8  GPIX8  tap_rx wp={tap_wp8}  wn={tap_wn8}
-XTAP9  VDD VSS g9  d9  GPIX9  tap_rx wp={tap_wp9}  wn={tap_wn9}
-XTAP10 VDD VSS g10 d10 GPIX10 tap_rx wp={tap_wp10} wn={tap_wn10}
+XTAP1  VDD VSS g1  d1  GPIX1  tap_rx wp={tap_wp1}  wn={tap_wn1}  lpmos={tap_lp1}  lnmos={tap_ln1}
+XTAP2  VDD VSS g2  d2  GPIX2  tap_rx wp={tap_wp2}  wn={tap_wn2}  lpmos={tap_lp2}  lnmos={tap_ln2}
+XTAP3  VDD VSS g3  d3  GPIX3  tap_rx wp={tap_wp3}  wn={tap_wn3}  lpmos={tap_lp3}  lnmos={tap_ln3}
+XTAP4  VDD VSS g4  d4  GPIX4  tap_rx wp={tap_wp4}  wn={tap_wn4}  lpmos={tap_lp4}  lnmos={tap_ln4}
+XTAP5  VDD VSS g5  d5  GPIX5  tap_rx wp={tap_wp5}  wn={tap_wn5}  lpmos={tap_lp5}  lnmos={tap_ln5}
+XTAP6  VDD VSS g6  d6  GPIX6  tap_rx wp={tap_wp6}  wn={tap_wn6}  lpmos={tap_lp6}  lnmos={tap_ln6}
+XTAP7  VDD VSS g7  d7  GPIX7  tap_rx wp={tap_wp7}  wn={tap_wn7}  lpmos={tap_lp7}  lnmos={tap_ln7}
+XTAP8  VDD VSS g8  d8  GPIX8  tap_rx wp={tap_wp8}  wn={tap_wn8}  lpmos={tap_lp8}  lnmos={tap_ln8}
+XTAP9  VDD VSS g9  d9  GPIX9  tap_rx wp={tap_wp9}  wn={tap_wn9}  lpmos={tap_lp9}  lnmos={tap_ln9}
+XTAP10 VDD VSS g10 d10 GPIX10 tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
 
 .ends row

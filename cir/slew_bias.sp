@@ -45,10 +45,10 @@ XMNM  X X VSS VSS sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76
 
 * Output legs
 * MNM, MG and MGD share one 2u/4u unit and are placed in one common-centroid
-* array with dummies. Each leg is 96 um^2 at an overdrive of about 0.2 V,
-* which puts the leg-to-leg sigma near 0.4 %.
-XMG   ISLEW_G  X VSS VSS sg13_lv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 12 units, 6 x MNM, 92 uA at tt
-XMGD  ISLEW_GD X VSS VSS sg13_lv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ equal to MG
+* array with dummies. Each leg is 256 um^2 at an overdrive of about 0.2 V,
+* which puts the leg-to-leg sigma near 0.25 %.
+XMG   ISLEW_G  X VSS VSS sg13_lv_nmos w=64u l=4u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u $ 32 units, 16 x MNM, 245 uA at tt
+XMGD  ISLEW_GD X VSS VSS sg13_lv_nmos w=64u l=4u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u $ equal to MG
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

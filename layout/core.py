@@ -462,19 +462,23 @@ def bias_ref():
 # unit and form their own rows below.
 BANK_W, BANK_L     = 1.0, 3.0      # mirror unit
 SWITCH_W, SWITCH_L = 1.0, 0.13     # switch finger
-BANK_COLUMNS       = 11
+BANK_COLUMNS       = 15
 
+# The 188 units are an even count. Seven dummy units inside the array make
+# it 15 by 13, because one dummy would need the centre, which XU0 holds, and
+# 191 and 193 are prime. They are dealt out as a group of their own.
 # group     units  drain        switch  gate  output
 BANK_UNITS = {
-    "XD":  (5,     "IBANK",      None,   None, None),
-    "XU0": (1,     "drain0",     "XW0",  "W0", "ICODE"),
-    "XU1": (2,     "drain1",     "XW1",  "W1", "ICODE"),
-    "XU2": (4,     "drain2",     "XW2",  "W2", "ICODE"),
-    "XU3": (8,     "drain3",     "XW3",  "W3", "ICODE"),
-    "XU4": (16,    "drain4",     "XW4",  "W4", "ICODE"),
-    "XU5": (32,    "drain5",     "XW5",  "W5", "ICODE"),
-    "XK":  (8,     "drain_base", "XKS",  "VSS", "ICODE"),
-    "XF":  (89,    "drain_fix",  "XFS",  "VSS", "IFIX"),
+    "XD":   (5,    "IBANK",      None,   None, None),
+    "XU0":  (1,    "drain0",     "XW0",  "W0", "ICODE"),
+    "XU1":  (2,    "drain1",     "XW1",  "W1", "ICODE"),
+    "XU2":  (4,    "drain2",     "XW2",  "W2", "ICODE"),
+    "XU3":  (8,    "drain3",     "XW3",  "W3", "ICODE"),
+    "XU4":  (16,   "drain4",     "XW4",  "W4", "ICODE"),
+    "XU5":  (32,   "drain5",     "XW5",  "W5", "ICODE"),
+    "XK":   (11,   "drain_base", "XKS",  "VSS", "ICODE"),
+    "XF":   (109,  "drain_fix",  "XFS",  "VSS", "IFIX"),
+    "fill": (7,    None,         None,   None, None),
 }
 
 # switch rows, left to right
@@ -548,6 +552,9 @@ def code_bank():
         units = [dummy("p", BANK_W, BANK_L)]
         for group in line:
             drain = BANK_UNITS[group][1]
+            if drain is None:
+                units.append(dummy("p", BANK_W, BANK_L))
+                continue
             units.append(mos("p", BANK_W, BANK_L, 1, drain, "IBANK", "VDD"))
         units.append(dummy("p", BANK_W, BANK_L))
         place_row(block, "p", units)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from auclane.row_figures import (Pulse, code_figures, code_from_file, extra_code_figures,
-                                 row_figures, steady_window, tap_pulse)
+                                 pulse_count, row_figures, steady_window, tap_pulse)
 from auclane.waveform import WaveformError, crossings
 
 VDD = 1.2
@@ -95,6 +95,32 @@ def test_row_figures_takes_worst_code_in_either_order():
     assert second["gated_taps"] == 9
 
 
+def test_pulse_count_sees_a_second_pulse():
+    time = np.arange(0, 40e-9, 5e-12)
+    one = trapezoid(time, 2e-9, 2.3e-9)
+    two = one + trapezoid(time, 22e-9, 22.3e-9)
+    assert pulse_count(time, one, VDD, 0, 40e-9) == 1
+    assert pulse_count(time, two, VDD, 0, 40e-9) == 2
+    assert pulse_count(time, two, VDD, 0, 20e-9) == 1
+    assert pulse_count(time, np.zeros_like(time), VDD, 0, 40e-9) == 0
+    with pytest.raises(WaveformError):
+        pulse_count(time, one, VDD, 50e-9, 60e-9)
+
+
+def test_pulse_counts_worst_of_taps_and_codes_in_either_order():
+    pulses = [Pulse(1e-9, 1.3e-9), Pulse(1e-9, 1.3e-9)]
+    for counts in ([1, 2], [2, 1]):
+        figures = code_figures(pulses, counts=counts)
+        assert (figures["pulses_min"], figures["pulses_max"]) == (1, 2)
+    clean = {"gated_taps": 10, "pulses_min": 1, "pulses_max": 1}
+    double = {"gated_taps": 10, "pulses_min": 1, "pulses_max": 2}
+    silent = {"gated_taps": 9, "pulses_min": 0, "pulses_max": 1}
+    for first, second in ((clean, double), (double, clean)):
+        assert row_figures(first, second)["pulses_max"] == 2
+    for first, second in ((clean, silent), (silent, clean)):
+        assert row_figures(first, second)["pulses_min"] == 0
+
+
 def test_extra_code_figures_in_ps():
     wide_near = [Pulse(1.00e-9, 1.31e-9), Pulse(1.02e-9, 1.31e-9), Pulse(1.01e-9, 1.31e-9)]
     for pulses in (wide_near, wide_near[::-1]):
@@ -145,6 +171,20 @@ def test_code_from_file_known_row(tmp_path):
     assert figures["width_spread"] == pytest.approx(18e-12, abs=0.5e-12)
     assert figures["far_width"] == pytest.approx(318e-12, abs=0.5e-12)
     assert figures["high_margin"] == pytest.approx(20e-9 - 2.045e-9 - 318e-12, abs=1e-12)
+    assert (figures["pulses_min"], figures["pulses_max"]) == (1, 1)
+
+
+def test_code_from_file_counts_a_pulse_at_gate_fall(tmp_path):
+    rises = [2.0e-9] * 10
+    widths = [300e-12] * 10
+    write_row_file(tmp_path / "row.dat", rises, widths)
+    data = np.loadtxt(tmp_path / "row.dat", skiprows=1)
+    data[:, 5] += trapezoid(data[:, 0], 65.1e-9, 65.3e-9)
+    header = (tmp_path / "row.dat").read_text().splitlines()[0]
+    np.savetxt(tmp_path / "row.dat", data, header=header, comments="")
+    figures = code_from_file(tmp_path / "row.dat", VDD)
+    assert (figures["pulses_min"], figures["pulses_max"]) == (1, 2)
+    assert figures["gated_taps"] == 10
 
 
 def test_extra_code_from_file_known_row(tmp_path):

@@ -14,6 +14,8 @@ width_long_ps = 3742.8
 skew_ps = 13.4026
 width_spread_ps = 0.284392
 high_margin_ps = 13849.6
+pulses_min = 1
+pulses_max = 1
 """
 
 

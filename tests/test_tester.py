@@ -11,18 +11,19 @@ from auclane.tester import (Curve, ProcedureError, div_frequency, error_pct, rea
                             ring_period, scale, width_table, worst_error)
 
 # ---- synthetic row -----------------------------------------------------------
-# The code current is (8 + 63 - W) units and the fast branch runs at 89 units. Width
+# The code current is (11 + 63 - W) units and the fast branch runs at 109 units. Width
 # and ring period are linear in 1/I, plus a path offset and a loop delay, with the
-# figures of the typical row (about 151 ps at W = 0, 3.7 ns at W = 63, ring step
-# 1770.77 ps, ring period 18.59 ns at W = 63). A die is slower than typical by k in
+# figures of the typical row at W = 63 (2.73 ns, ring step 1007.2 ps, ring period
+# 14.18 ns). The path offset is the earlier receiver's 60 ps, which puts W = 0 at
+# about 202 ps, 44 ps above the row's own. A die is slower than typical by k in
 # its starved law and its ring. Its path offset (drivers, lines and receiver) scales
 # by path_scale, which each test sets.
-BASE_UNITS = 8
-FIX_UNITS = 89
+BASE_UNITS = 11
+FIX_UNITS = 109
 PATH_PS = 60.0
-WIDTH_GAIN_PS = 32000.0
-RING_GAIN_PS = 1770.77 * 72
-LOOP_PS = 2653.0
+WIDTH_GAIN_PS = 32700.0
+RING_GAIN_PS = 1007.2 * 132
+LOOP_PS = 2098.0
 SAMPLE_CODES = (0, 15, 63)
 
 
@@ -87,12 +88,12 @@ def test_bowed_law_with_scaled_path_offset_stays_inside_15_pct(k, bow):
 
 # The receiver's and drivers' unstarved delay stays at its typical 60 ps while the
 # starved law and the ring scale by k. The procedure scales the whole curve, so it
-# misses W = 0 by +17.1 % on the slow unbowed die and by +22.8 % with the bow of
-# +3 %, against the 15 % limit.
+# misses W = 0 by +18.3 % on the slow die with the bow of +3 %, against the 15 %
+# limit. The unbowed slow die is at +12.4 %.
 FIXED_PATH_MISS = pytest.mark.xfail(
     strict=False,
-    reason="path offset held at 60 ps on a die 1.46 times slower: W = 0 predicted +17.1 % "
-           "(unbowed) and +22.8 % (bow +3 %) against the 15 % limit")
+    reason="path offset held at 60 ps on a die 1.46 times slower with a bow of +3 %: "
+           "W = 0 predicted +18.3 % against the 15 % limit")
 
 
 @pytest.mark.parametrize("k, bow", [
@@ -100,7 +101,7 @@ FIXED_PATH_MISS = pytest.mark.xfail(
     pytest.param(0.75, 0.0, id="fast-unbowed"),
     pytest.param(0.75, 0.03, id="fast-bow_up"),
     pytest.param(1.46, -0.03, id="slow-bow_down"),
-    pytest.param(1.46, 0.0, id="slow-unbowed", marks=FIXED_PATH_MISS),
+    pytest.param(1.46, 0.0, id="slow-unbowed"),
     pytest.param(1.46, 0.03, id="slow-bow_up", marks=FIXED_PATH_MISS),
 ])
 def test_fixed_path_offset_stays_inside_15_pct(k, bow):
@@ -219,6 +220,7 @@ def test_read_curve_missing_file_fails(tmp_path):
 
 def test_synthetic_row_matches_the_typical_figures():
     widths, frequencies = row(1.0, 1.0)
-    assert widths[0] == pytest.approx(151.2, abs=0.5)
-    assert ring_period(frequencies[63]) == pytest.approx(18.59e-9, rel=1e-3)
+    assert widths[0] == pytest.approx(201.9, abs=0.5)
+    assert widths[63] == pytest.approx(2733, abs=1)
+    assert ring_period(frequencies[63]) == pytest.approx(14.18e-9, rel=1e-3)
     assert np.all(np.diff(widths) > 0)

@@ -85,7 +85,7 @@ At 50 MHz the input timing of section 11 applies.
 =============================
 
 The table gives the far-tap figures at the five corners. They come from the sign-off run of
-``signoff/auclane.toml`` by ``.ci/run`` in a clean clone of commit 24a46a2 on 2026-12-21. The
+``signoff/auclane.toml`` by ``.ci/run`` in a clean clone of commit b81da9b on 2026-12-21. The
 reference, the code bank and the delay generator are simulated from their extracted layouts with
 their parallel fingers merged, and the slew bias, the drivers, the lines and the taps from their
 schematics with estimated wire loads.
@@ -93,46 +93,58 @@ schematics with estimated wire loads.
 ==============================================  ========  =====  =======  ======  =======  ======
 Parameter                                       Limit     tt     ss_cold  ss_hot  ff_cold  ff_hot
 ==============================================  ========  =====  =======  ======  =======  ======
-Far-tap width, W = 0 (ps)                       max 300   166.6  254.2    193.4   149.0    120.4
-Far-tap width, W = 63 (ps)                      min 1000  3740   5647     3671    3614     2745
-Leading-edge skew, ten taps (ps)                max 100   14.0   74.8     16.3    23.2     19.1
-Width spread, ten taps, no mismatch (ps)        max 30    0.47   1.30     1.03    0.49     0.37
+Far-tap width, W = 0 (ps)                       max 300   158.1  241.7    147.9   168.5    120.5
+Far-tap width, W = 63 (ps)                      min 1000  2733   4069     2638    2699     2044
+Leading-edge skew, ten taps (ps)                max 100   19.5   5.8      41.2    3.1      3.6
+Width spread, ten taps, no mismatch (ps)        max 30    0.24   0.27     0.33    0.11     0.23
 Taps gated, both end codes                      10        10     10       10      10       10
+Pulses a GATE_IN period, any tap                1         1      1        1       1        1
 Reference settling after a 10 us ramp (ns)      max 1000  0      0        0       0        0
-Reference start from the held-off state (ns)    max 1000  64.8   36.9     12.1    87.1     61.1
-Far-tap jitter at W = 63, .noise estimate (ps)  max 5     5.6    9.1      6.1     5.0      3.7
+Reference start from the held-off state (ns)    max 1000  64.8   36.9     12.1    87.1     61.2
+Far-tap jitter at W = 63, .noise estimate (ps)  max 5     3.58   5.90     3.72    3.29     2.32
 ==============================================  ========  =====  =======  ======  =======  ======
 
 A settling time of 0 means that the reference was within 1 % of its final value when the ramp
 ended. The start from the held-off state is timed from an operating point in which the
-reference is held at zero current with the supply already up.
+reference is held at zero current with the supply already up. The project keeps W = 0 between
+120 ps and 250 ps and W = 63 between 1.2 ns and 4.5 ns at every corner. The W = 0 width spreads
+2.06 times over the corners, so the lower bound is met with 0.5 ps to spare at ff_hot.
 
 The width spread above is that of the row without mismatch. With mismatch the whole row is run
-at tt only, in four samples with fixed seeds, each at both end codes and at W = 15, the code
-nearest 300 ps (section 9). The table gives the worst of the four samples from the same
+in four samples with fixed seeds at tt and four at ss_cold, each at both end codes and at W = 16,
+the code nearest 300 ps at tt (section 9). The receiver pair's own width sigma comes from a deck
+of 40 pairs at tap 1's sizes and 40 at tap 10's, each its own draw, timed on the slope of its own
+tap at the same corner, in two samples a corner. The table gives the worst samples of the same
 sign-off run.
 
-============================================  ========  ===============================================
-Parameter, four mismatch samples at tt        Limit     Worst sample
-============================================  ========  ===============================================
-Width spread, ten taps, W = 0 and 63 (ps)     max 30    17.7
-Width spread, ten taps, W = 15 (ps)           max 30    17.8
-Taps gated at W = 15                          10        10
-============================================  ========  ===============================================
+============================================  ========  =====  =======  ======  =======  ======
+Parameter, under mismatch                     Limit     tt     ss_cold  ss_hot  ff_cold  ff_hot
+============================================  ========  =====  =======  ======  =======  ======
+Width spread, ten taps, W = 0 and 63 (ps)     max 30    10.9   18.5
+Width spread, ten taps, W = 16 (ps)           max 30    11.1   18.5
+Taps gated at W = 0, 16 and 63                10        10     10
+Receiver pair's width sigma (ps)              max 4     2.70   3.86     4.19    1.71     1.81
+============================================  ========  =====  =======  ======  =======  ======
+
+The pair's sigma of 4.19 ps at ss_hot exceeds the project's 4 ps in one of the two samples
+(3.53 ps in the other). The slew bias sets the line's slope at the slow corners to about half
+the typical one (0.78 V/ns at tap 1 at ss_hot against 1.26 V/ns at tt), which weighs the pair's
+threshold difference twice as much.
 
 The model and the tester procedure are compared with the transistors at W = 0, the 300 ps code
-(W = 15) and W = 63 on the lumped far-tap circuit (ten segments and the far tap). The table below
-gives their worst errors at each corner. The model's widths are model figures,
-the tester's are predictions of the procedure, and the transistor widths come from the same
-runs with the drawn core extracted and the rest schematic (``model`` and ``tester`` benches in the
-same clean-clone sign-off run).
+(W = 16) and W = 63 on the lumped far-tap circuit (ten segments and the far tap). The table below
+gives their worst errors at each corner. The model's widths are model figures, the tester's are
+predictions of the procedure, and the transistor widths come from the same runs with the drawn
+core extracted and the rest schematic (``model`` and ``tester`` benches in the same clean-clone
+sign-off run, except the model at ss_cold and ss_hot, which failed there because its receiver
+deck still held a 50 ps gap and was rerun with gaps from 115 ps on the same netlists).
 
 ===========================================  ======  =====  =======  ======  =======  ======
 Parameter                                    Limit   tt     ss_cold  ss_hot  ff_cold  ff_hot
 ===========================================  ======  =====  =======  ======  =======  ======
-Far-tap width, W = 15, transistors (ps)      none    301.8  458.6    320.5   290.0    224.1
-Model width error, worst of three codes (%)  max 10  0.68   1.05     1.11    1.44     1.05
-Tester prediction error, worst code (%)      max 15  3.1    3.9      13.95   12.9     7.1
+Far-tap width, W = 16, transistors (ps)      none    294.1  445.7    273.8   310.4    224.3
+Model width error, worst of three codes (%)  max 10  1.31   2.35     1.81    1.58     1.03
+Tester prediction error, worst code (%)      max 15  5.0    2.6      8.0     3.1      5.9
 ===========================================  ======  =====  =======  ======  =======  ======
 
 5. Width against code
@@ -147,9 +159,14 @@ agrees with the far-tap circuit within 1.5 % at W = 0, 15 and 63 at the five cor
 
 .. image:: width_code.png
 
+The code bank has a base of 11 units and a fixed group of 109 units, so ICODE(W = 0) /
+ICODE(W = 63) = 74 / 11. The largest code step at tt is the last one, W = 62 to 63, 232.7 ps or
+9.3 % of the width; the step is 4.3 % of the width near W = 0 and 3.8 % near W = 16 (generator
+alone, drawn delay_gen extracted, in a design run before the sign-off).
+
 At a fixed code the width moves strongly with temperature, because the beta multiplier's
-current rises with temperature. At tt and 1.08 V the code nearest 300 ps is W = 10 (298.0 ps)
-at -20 C and W = 19 (303.5 ps) at 85 C (``make code300``, mismatch-free far-tap circuit, drawn core
+current rises with temperature. At tt and 1.08 V the code nearest 300 ps is W = 12 (303.9 ps)
+at -20 C and W = 23 (297.0 ps) at 85 C (``make code300``, mismatch-free far-tap circuit, drawn core
 extracted). On the first row's schematic, W = 30 gave 429 ps at -20 C and 230 ps at 85 C. The
 code table must therefore be recalibrated in the field, at the operating temperature. The ring
 periods at W = 62 and 63 are read in test mode (section 12) and the tester procedure turns them
@@ -168,7 +185,10 @@ corner.
 
 The plot shows taps 1, 5 and 10 at W = 0 and W = 63 at tt, one period after steady state. It was
 made by ``doc/plot_row.py`` from the tt run folder of the row bench in the sign-off run of commit
-24a46a2 (drawn core extracted, the rest schematic). The three taps lie on top of each other.
+b81da9b (drawn core extracted, the rest schematic). The three taps lie on top of each other. GPIX
+is the pass gate's output, so it rises to about 1.15 V, then rises 0.13 V above the supply for
+about 20 ps as GATE_DELAY's edge couples through the pass device, before it falls
+(``doc/notes/rx-pass-gate-overshoot.md``). The width and the edges at half supply are not affected.
 
 .. image:: row_tt.png
 
@@ -177,56 +197,59 @@ made by ``doc/plot_row.py`` from the tt run folder of the row bench in the sign-
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter
 is an estimate. The jitter bench takes each stage's output noise from .noise at its crossing and
-divides it by the stage's slope there. At W = 63 the estimate is 5.6 ps rms at tt and 3.7 to
-9.1 ps over the corners (section 4), over the 5 ps stretch goal at four corners. The single
+divides it by the stage's slope there. At W = 63 the estimate is 3.58 ps rms at tt and 2.32 to
+5.90 ps over the corners (section 4), over the 5 ps stretch goal at ss_cold only. The single
 starved cell a branch dominates at W = 63, because its slow edge integrates the starving
 devices' current noise. The model bench
-estimates the short codes from the same .noise contributions: 0.84 ps at W = 0 and 0.95 ps at
-W = 15 at tt, and 1.63 ps and 1.77 ps at ss_cold.
+estimates the short codes from the same .noise contributions: 0.60 ps at W = 0 and 0.74 ps at
+W = 16 at tt.
 
 8. Power
 ========
 
-The row draws 1.58 mW at tt, 1.2 V, with 25 MHz gating at W = 0 and W = 63 (row bench, same
-sign-off run), against the limit of 4 mW. The delay generator's bias legs take most of it.
+The row draws 2.35 mW at tt, 1.2 V, with 25 MHz gating at W = 0 and W = 63 (row bench, same
+sign-off run), against the limit of 4 mW. The slew legs, which set the drivers' faster rise,
+took 0.59 mW of it in the driver's design run at tt.
 
 9. Matching
 ===========
 
 The width at the 300 ps code under mismatch is taken at tt and 1.08 V at both temperature ends,
 in 40 samples each, against the mismatch-free run at the same condition (before trim). The
-table lists the results of the sign-off run of commit 24a46a2 (drawn core extracted).
+table lists the results of the sign-off run of commit b81da9b (drawn core extracted).
 
 =====================  ======  ========================  =========  ===========
 Condition              Code    Mismatch-free width (ps)  Sigma (%)  Range (%)
 =====================  ======  ========================  =========  ===========
--20 C, 1.08 V          10      298.0                     6.8        -12.1, +19.4
-85 C, 1.08 V           19      303.5                     5.5        -12.0, +14.6
+-20 C, 1.08 V          12      303.9                     5.5        -8.9, +15.4
+85 C, 1.08 V           23      297.0                     4.6        -9.2, +10.0
 =====================  ======  ========================  =========  ===========
 
 Every sample started on the 10 us supply ramp. The limit is 25 %.
 
-The whole row was also run with mismatch in four samples at tt, each at W = 0, at W = 15 (the
-code nearest 300 ps at tt) and at W = 63, in the sign-off run of section 4. The tap-to-tap width
-spread, worst of W = 0 and W = 63, was 15.9, 16.3, 16.4 and 17.7 ps in samples 1 to 4. At
-W = 15 the spread was 15.2, 15.6, 15.7 and 17.8 ps, so the 30 ps limit is met in every sample.
-Every tap gated at W = 0, W = 15 and W = 63 in each of the four samples.
+The whole row was also run with mismatch in four samples at tt and four at ss_cold, each at
+W = 0, at W = 16 (the code nearest 300 ps at tt) and at W = 63, in the sign-off run of section 4.
+The tap-to-tap width spread, worst of W = 0 and W = 63, was 9.9, 9.8, 10.9 and 8.3 ps in
+samples 1 to 4 at tt, and 17.5, 18.5, 17.5 and 15.4 ps at ss_cold. At W = 16 the spread was
+9.7, 9.6, 11.1 and 7.7 ps at tt and 17.1, 18.5, 17.2 and 15.2 ps at ss_cold, so the 30 ps limit
+is met in every sample. Every tap gated at all three codes in each sample.
 
-The four samples use the same seeds as the earlier sign-off run of commit 0e38d32, but the core's
-netlist now holds fewer devices, so they are not expected to be the same dies. Four samples
-cannot show that W = 0 gates at every tap of every die. The receivers' line inverters dominate
-the spread.
+The receiver pair sets the spread. Its sigma, from the pair deck of section 4, is 2.2 ps to
+2.7 ps at tt and 3.7 ps to 3.9 ps at ss_cold. The whole-row spreads above are 3.1 to 4.4 times
+the larger tt sigma and 4.0 to 5.0 times the ss_cold one, where the range of ten draws from one
+distribution is about 3.1 sigma on average and 4.5 sigma in one die of twenty; the whole row
+adds the drivers' and lines' share. The receiver's own width offset on two
+ramps without mismatch is +1.3 ps at tt and -2.3 ps to +2.5 ps over the corners.
 
 10. Receiver input and pixel load
 =================================
 
-Each tap receiver loads its line with 49.7 fF at tt, 48.0 to 51.2 fF over the corners (``tap_cin``
-deck, 100 MHz, input low, in the model bench of the sign-off run), because its line inverters
-are sized for threshold matching. The drawn taps are counted in the row. The remaining pixels
+Each tap receiver loads its line with 48.7 fF at tt (``tap_cin`` deck, 100 MHz, input low, a
+design run on commit b81da9b; 49.7 fF with the earlier receiver, which the lumped far-tap
+circuit still uses for taps 1 to 9), because its line inverters are sized for threshold matching. The drawn taps are counted in the row. The remaining pixels
 are modelled as 2 fF each. In the sign-off run a row in which every pixel carries a full
-receiver (50 fF) gated every tap at tt with 48.1 ps of skew and 0.76 ps of width spread (no
-mismatch). At the crossing conditions it gave 147 ps of skew at ss, 1.32 V, -20 C and 370 ps at
-ff, 1.08 V, 85 C (``make crossings``). Such a load is therefore not supported.
+receiver (50 fF) gated every tap at tt with 306 ps of skew and 0.57 ps of width spread (no
+mismatch), against 48.1 ps with the earlier 0.55 V/ns edge. Such a load is not supported.
 
 11. Input timing
 ================
@@ -235,9 +258,11 @@ A tap forms its gate while GATE is still high, so GATE_IN must stay high until e
 gate has ended, and low until both lines have fallen. The limits below are checked by the rows
 ``gate_high_margin`` and ``gate_min_times_taps`` of the sign-off configuration, which run the
 whole row (drawn core extracted, the rest schematic) with GATE_IN high and low for 10 ns each
-(50 MHz) at the five corners. Every tap gates at every corner. The high time holds for every
-code at four corners, but at ss_cold the W = 63 gate (5574 ps) ends 124 ps after GATE_IN falls,
-so the widest codes at ss_cold are not met at 10 ns.
+(50 MHz) at the five corners. Every tap gates at every corner, and the last tap's gate ends at
+least 2734 ps before GATE_IN falls (ss_cold, W = 63 of 4172 ps at 50 MHz). With a shorter high
+time the gate would end on GATE's own falling edge, which the taps do not compensate: a 1 ns
+high time gave 762 ps at tap 1 and 1211 ps at tap 10 at tt in a review run. GATE_IN must
+therefore stay high for at least the gate plus 0.5 ns.
 
 ======================================  =========  =====
 Parameter                               Minimum    Unit

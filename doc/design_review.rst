@@ -272,12 +272,11 @@ for it.
        ss_hot and ff_cold run within 0.2 % of each other while their W = 0 widths differ by
        29 %.
      - serious
-     - Not built yet. The tap is to be redesigned so that both edges pass the same number and
-       kind of stages to the combining stage, with t_rx under 10 ps at every corner (5 ps
-       after R36). The shortest full-swing width is then made in the delay generator, which
-       the ring sees.
-     - Planned: an own t_rx row at the five corners with the redesigned tap. Today
-       ``tester.width_error_pct`` shows the effect (-13.7 % at ss_hot, +12.9 % at ff_cold).
+     - Built. Both lines pass a line inverter and five inverters of the same sizes to a
+       pass-gate combining stage (cir/tap_rx.sp). The shortest full-swing width is made in
+       the delay generator, which the ring sees (R35).
+     - ``rx_edges.rx_offset_abs_ps`` (row ``rx_offset``, within 5 ps at the five corners);
+       the pair deck's mean widths on each tap's own slope.
    * - R25
      - The tester procedure is judged only on the runs that set its offset. Any offset from
        2.4 ps to 7.9 ps meets the five corners, with 1.3 % to spare at ss_hot and 2.1 % at
@@ -409,20 +408,24 @@ the findings, none of which is built yet.
        compensation on the fast falling edges. A latch holds its state through power-up and
        through a lost GD edge.
      - serious
-     - In the tap redesign, equal stage counts from each line to a combining stage that is
-       held clear while G is low (a set/reset latch set by G and cleared by GD, or the NAND
-       with balanced inputs).
-     - Planned: a row that counts exactly one pulse a cycle at every tap, and a defined state
-       after power-up.
+     - Built. GPIX follows the G chain's last node through a transmission gate while the GD
+       chain's last node is low, and an NMOS holds it low while that node is high. The stage
+       stores no state, so GPIX is low whenever G is low, also after power-up.
+     - ``row.pulses_min`` and ``row.pulses_max`` at every tap and both end codes (rows
+       ``row_pulse_seen`` and ``row_one_pulse``), and the same on the two-ramp deck
+       (``rx_pulse_seen``, ``rx_one_pulse``), at the five corners.
    * - R35
      - The shortest gate loses full swing once t_rx is gone. The generator's own W = 0 width
        is 105 ps at tt, 161 ps at ss_cold, 99 ps at ss_hot, 109 ps at ff_cold and 80 ps at
        ff_hot. Shrinking W = 63 to 4.5 ns at ss_cold scales these by about 0.81, so ff_hot
        falls near 65 ps, where the taps made runts under mismatch (R13).
      - serious
-     - In the range change, the fixed current raised to about 1.55 times I(W = 0), so that
-       W = 0 lies between 120 ps and 250 ps at every corner.
-     - Planned: own rows for the W = 0 bounds and for full swing at every tap under mismatch.
+     - Built. The bank's base is 11 units and its fixed group 109 units, 1.47 times
+       I(W = 0) (doc/notes/bank-shortest-gate-band.md). The W = 0 spread over the corners is
+       2.06 times against the band's 2.08, so the margins are under 1 %.
+     - Rows ``width_short_floor`` and ``width_short_ceiling`` at the five corners,
+       ``mc_gated_taps`` on the four whole-row samples at tt and ``mc_gated_taps_cold`` at
+       ss_cold.
    * - R36
      - At W = 0 the tester still misses on real dies. A t_rx band of +-10 ps is 10 % to 12 %
        of a 100 ps gate before the delay law's 5 %. The drivers and taps stay outside both
@@ -451,3 +454,116 @@ the findings, none of which is built yet.
      - moderate
      - Both rings stopped by their loop NANDs before the output NORs release.
      - Planned: the mode bench leaves test mode with either ring selected.
+
+5. Fourth review and the review of the receiver and range change
+================================================================
+
+The fourth review ran the row on conditions and dies that its rows did not hold (R39 to
+R47). After the receiver, the driver and the bank were reworked, one reviewer with no part in
+the design read the change against the specification, worked its sequences and corners by
+hand and in short decks on the receiver then under development, and reported the cases R48
+to R53. R41, R42 and R47 are for the local gate lines and the integration section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R39
+     - Four fixed whole-row samples gave 15.2 ps to 17.8 ps of tap-to-tap spread, four other
+       dies 20.0 ps to 35.0 ps. The receiver pairs set the spread.
+     - serious
+     - The pair's width sigma from a deck of 40 pairs at tap 1's sizes and 40 at tap 10's,
+       each its own draw, is the design figure. The whole-row samples stay, with four more at
+       ss_cold.
+     - Row ``rx_pair_sigma`` (two samples at each of the five corners); ``mc_width_match``
+       at tt and ``mc_width_match_cold`` at ss_cold.
+   * - R40
+     - The line's 0.55 V/ns edge turned a 3.5 mV threshold difference into 7.0 ps.
+     - serious
+     - The driver's rise current raised 2.7 times (1.48 V/ns at tap 10 at tt), with the
+       threshold split fitted to the faster edge.
+     - Stretch row ``slope_far`` and the slopes printed by the pair deck.
+   * - R43
+     - A split of lag times slope over-compensates.
+     - serious
+     - The split follows the line's Elmore delay and was set on ramps at 1.5 V/ns: 120 mV at
+       tt from tap 1 to tap 10. ss_cold's over-compensation of 75 ps is gone.
+     - ``row.skew_ps``: 19.5 ps at tt, 5.8 ps at ss_cold, 3.6 ps at ff_hot in the design runs.
+       The ``tap_split`` row's 100 mV ceiling, set for the slow edge, is listed.
+   * - R44
+     - The pair sigma has a floor from the sharpening stages that the slope does not move.
+     - serious
+     - The sharpening stages carry gate area where they switch on slow edges (the second
+       stage's PMOS 10u/0.4u, the third stage's NMOS 8u/0.3u), and no stage keeps a 0.13u PMOS.
+     - Row ``rx_pair_sigma``.
+   * - R45
+     - A deck of far-tap pairs misses the worst tap.
+     - serious
+     - Every tap's line inverter has the same gate area, and the taps differ by length, not
+       width. The deck holds both end sizes, each on its own tap's slope.
+     - Row ``rx_pair_sigma`` takes the larger of the two sizes.
+   * - R46
+     - The driver's range and bias were set for a third of the new current.
+     - moderate
+     - Diode and source at l = 0.7u, the source 28 diode fingers, two 7.4 pF capacitors a
+       driver, the slew legs at 32 units, the switch's n-well tied to its source.
+     - Rows ``slew_leg_margin`` and ``slope_match``; the latter is listed (R52).
+   * - R48
+     - A receiver with two-stage chains lost the shortest gate. Its second stage's edge was
+       194 ps long, and at a 120 ps gap the combining node peaked at 0.71 V, so GPIX did not
+       switch; t_rx was -12 ps to -42 ps over the corners and moved with the gap.
+     - serious
+     - Five inverters a chain before the combining stage, so that the pass gate and the
+       pull-down switch on sharp edges, and a dummy on g5 that loads it as the pass NMOS loads
+       gd5.
+     - Rows ``rx_offset`` and ``rx_pulse_seen``; the row bench at W = 0.
+   * - R49
+     - The pair deck judged every corner on 1.5 V/ns ramps, while the line rises at
+       0.70 V/ns at ss_cold and 0.83 V/ns at ss_hot. One deck of pairs gave 3.9 ps at
+       1.5 V/ns and 5.4 ps at 0.70 V/ns at ss_cold.
+     - serious
+     - The pair deck fires both drivers on their ladders first and times each size on the
+       slope of its own tap at that corner and sample.
+     - Row ``rx_pair_sigma``. The two-ramp deck (``rx_edges``) still runs at 1.5 V/ns; the
+       pair deck prints the mean widths on the real slopes beside it.
+   * - R50
+     - The W = 0 band of 120 ps to 250 ps has no margin. The corner spread is 2.06 against
+       the band's 2.08, ff_hot at 1.08 V gives 106 ps and ss_cold at 1.32 V 225 ps.
+     - serious
+     - None in this change. The spread follows the reference current, which spans 2.3 times
+       over the corners at the bank's outputs.
+     - Rows ``width_short_floor`` and ``width_short_ceiling``; the crossings are not rerun.
+   * - R51
+     - The combining stage and the last stages carry a large part of the mismatch: with
+       mismatch in those stages alone the pair sigma was 2.2 ps to 2.8 ps at ss_cold.
+     - moderate
+     - The last stages were resized with the five-stage chains (R48).
+     - Row ``rx_pair_sigma``.
+   * - R52
+     - Slope match is measured at half supply, while the taps switch well below it. At each
+       tap's own switching point tap 1 sits on the knee after the driver's switch-on charge
+       step.
+     - moderate
+     - The slopes bench measures about each tap's own switching point. The step is not yet
+       brought below tap 1's threshold.
+     - Row ``slope_match``, listed in signoff/pending with its figure.
+   * - R53
+     - A GATE_IN high time shorter than the gate ends the gate on GATE's uncompensated fall: a
+       1 ns GATE gave 762 ps at tap 1 and 1211 ps at tap 10 at tt.
+     - minor
+     - The datasheet states the minimum GATE_IN high time as the gate plus 0.5 ns.
+     - Rows ``gate_high_margin`` and ``gate_min_times_taps`` at 50 MHz.
+
+On that receiver (two-stage chains) and the reworked driver and bank, the reviewer also
+worked these cases and found no fault: every node of the combining stage is
+driven in all four input combinations; on a 100 ns supply ramp with both lines low or high
+GPIX stays under 0.34 V; one pulse a cycle at 50 MHz with the longest code; a lost GD edge ends
+the pulse at GATE's fall, a late one gives one pulse, and GD 100 ps ahead of G gives none; both
+lines held low in test mode keep GPIX low; W = 63 stays within 1.91 ns to 4.04 ns including
+the crossings; the last code step is monotonic; the slew legs keep 178 mV to 282 mV of drain
+margin and the driver's source stays saturated at tap 1's crossing.

@@ -34,7 +34,7 @@ Every bias current comes from one reference. The blocks are hand-written SPICE s
 ## 2. Results
 
 The table gives the row's figures from the `signoff run signoff/auclane.toml` of `.ci/run` in a
-clean clone of commit 24a46a2 on 2026-12-21, at each of the five locked corners. The reference,
+clean clone of commit b81da9b on 2026-12-21, at each of the five locked corners. The reference,
 the code bank and the delay generator are simulated from their drawn layouts (`layout/core.py`),
 as Magic extracts them with their parallel fingers merged (section 2.1). The slew bias, the
 drivers, the lines and the taps are schematics with estimated wire loads. The limits are the
@@ -42,71 +42,82 @@ specification's, and rows marked own are the project's.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Far-tap width, W = 0 (ps) | at most 300 | 166.6 | 254.2 | 193.4 | 149.0 | 120.4 |
-| Far-tap width, W = 63 (ps) | at least 1000 | 3740 | 5647 | 3671 | 3614 | 2745 |
-| Leading-edge skew, 10 taps (ps) | at most 100 | 14.0 | 74.8 | 16.3 | 23.2 | 19.1 |
-| Width spread, 10 taps, no mismatch (ps) | at most 30 | 0.47 | 1.30 | 1.03 | 0.49 | 0.37 |
-| Width spread, 10 taps, mismatch, W = 0 and 63, worst of 4 samples (ps) | own, at most 30 | 17.7 | | | | |
-| Width spread, 10 taps, mismatch, W = 15, worst of 4 samples (ps) | own, at most 30 | 17.8 | | | | |
+| Far-tap width, W = 0 (ps) | at most 300 (own, 120 to 250) | 158.1 | 241.7 | 147.9 | 168.5 | 120.5 |
+| Far-tap width, W = 63 (ps) | at least 1000 (own, 1200 to 4500) | 2733 | 4069 | 2638 | 2699 | 2044 |
+| Leading-edge skew, 10 taps (ps) | at most 100 | 19.5 | 5.8 | 41.2 | 3.1 | 3.6 |
+| Width spread, 10 taps, no mismatch (ps) | at most 30 | 0.24 | 0.27 | 0.33 | 0.11 | 0.23 |
+| Width spread, 10 taps, mismatch, W = 0 and 63, worst of 4 samples (ps) | own, at most 30 | 10.9 | 18.5 | | | |
+| Width spread, 10 taps, mismatch, W = 16, worst of 4 samples (ps) | own, at most 30 | 11.1 | 18.5 | | | |
+| Receiver pair's width sigma, 40 pairs a size, worse of 2 samples (ps) | own, at most 4 | 2.70 | 3.86 | 4.19 | 1.71 | 1.81 |
+| Receiver's own width offset, two-ramp deck (ps) | own, within 5 | +1.3 | -1.6 | -2.3 | +2.1 | +2.5 |
+| Pulses a GATE_IN period at any tap | own, exactly 1 | 1 | 1 | 1 | 1 | 1 |
 | Taps gated, fewest of both codes | 10 | 10 | 10 | 10 | 10 | 10 |
+| GATE line slope at tap 10 (V/ns) | none | 1.85 | 0.77 | 0.99 | 3.70 | 3.63 |
+| Slope at tap 1 against tap 10, each about its switching point (%) | own, at most 3 | 32.2 | 2.4 | 20.8 | 33.9 | 13.4 |
 | Reference settling after the ramp (ns) | at most 1000 | 0 | 0 | 0 | 0 | 0 |
-| Reference start from the held-off state (ns) | own, at most 1000 | 64.8 | 36.9 | 12.1 | 87.1 | 61.1 |
-| Last tap's pulse end before GATE_IN falls, 10 ns high and low (ps) | own, at least 0 | 3681 | -124 | 2462 | 4470 | 5499 |
-| Delay-law ratio at W = 0, within 5 % of tt | own, 0.0569 to 0.0629 | 0.0599 | 0.0628 | 0.0596 | 0.0630 | 0.0606 |
-| Delay-law ratio at W = 17, within 5 % of tt | own, 0.1435 to 0.1586 | 0.1511 | 0.1565 | 0.1478 | 0.1595 | 0.1532 |
+| Reference start from the held-off state (ns) | own, at most 1000 | 64.8 | 36.9 | 12.1 | 87.1 | 61.2 |
+| Last tap's pulse end before GATE_IN falls, 10 ns high and low (ps) | own, at least 0 | 5283 | 2734 | 4470 | 5820 | 6549 |
+| Delay-law ratio at W = 0, within 5 % of tt | own, 0.1510 to 0.1669 | 0.1591 | 0.1694 | 0.1572 | 0.1682 | 0.1568 |
+| Delay-law ratio at W = 17, within 5 % of tt | own, 0.2900 to 0.3206 | 0.3053 | 0.3216 | 0.2993 | 0.3214 | 0.3020 |
 
-The row draws 1.58 mW at tt, 1.2 V and 25 MHz gating (limit 4 mW).
+The row draws 2.35 mW at tt, 1.2 V and 25 MHz gating (limit 4 mW). The slew legs took 0.59 mW of it in
+the driver's design run at tt.
 
 The model, the tester procedure and the delay cell have benches of their own. The table below
 gives their figures from the same clean-clone run, with the drawn core extracted and the rest
-schematic. The widths are compared on the lumped far-tap circuit at W = 0, 15 (the code nearest
+schematic. The widths are compared on the lumped far-tap circuit at W = 0, 16 (the code nearest
 300 ps at tt) and 63.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Model width error, worst of three codes (%) | at most 10 | -0.68 | -1.05 | +1.11 | +1.44 | -1.05 |
-| Tester prediction error, worst code (%) | at most 15 | +3.1 | -3.9 | -13.9 | +12.9 | +7.1 |
-| Delay cell's NMOS- over PMOS-starved delay | own, 1.0 to 1.5 | 1.22 | 1.15 | 1.19 | 1.25 | 1.22 |
-| Model jitter estimate at W = 0 / W = 15 (ps) | none | 0.84 / 0.95 | 1.63 / 1.77 | 1.37 / 1.44 | 0.68 / 0.81 | 0.55 / 0.63 |
+| Model width error, worst of three codes (%) | at most 10 | 1.31 | 2.35 | 1.81 | 1.58 | 1.03 |
+| Tester prediction error, worst code (%) | at most 15 | 5.0 | 2.6 | 8.0 | 3.1 | 5.9 |
+| Delay cell's NMOS- over PMOS-starved delay | own, 1.0 to 1.5 | 1.21 | 1.14 | 1.17 | 1.23 | 1.21 |
+| Model jitter estimate at W = 0 / W = 16 (ps) | none | 0.60 / 0.74 | 0.98 / 1.19 | 0.72 / 0.85 | 0.56 / 0.70 | 0.39 / 0.49 |
 
-The tester's margin is small at ss_hot and ff_cold. Their rings run within 0.2 % of each other
-while their W = 0 widths differ by 30 %, because about 59 ps of the shortest width is unstarved
-gate delay in the drivers and the tap (`doc/tester.rst`). The model is described in
-`doc/model.rst`.
+The model bench failed at ss_cold and ss_hot in that run, because its receiver deck still held
+a 50 ps gap, which the new receiver does not pass as a full pulse at the slow corners. The gaps
+now start at 115 ps, just under the shortest generator width (120 ps at ff_hot). The model's
+figures at ss_cold and ss_hot above come from `signoff sim signoff/auclane.toml model` at those
+corners with the new gaps after that run (same netlists); at ff_hot the new gaps moved the
+model's error from 1.03 % to 1.17 %. The model's typical curve, which the tester reads, was made
+again with the new gaps and moved by at most 0.5 ps.
 
-The test controller `rtl/test_ctrl.sv` divides the ring by 64. Its self-checking Icarus bench
-makes 129 checks with no failure, and no output is unknown after reset. Through the kit's stock
-OpenROAD flow with a 10 ns clock and a 5 % derate it routes with no violation, with 6.88 ns of
-setup slack (slow corner) and 0.076 ns of hold slack (fast corner). In one co-simulation at tt
-with the transistor ring at W = 55, the shortest code whose ring period (10.33 ns) is not below
-the flow's clock, DIV_OUT had a period of 661.4 ns, 64.0 ring periods.
+The receiver passes GATE and GATE_DELAY through the same line inverter and five inverters to a
+pass gate: GPIX follows the GATE chain while the GATE_DELAY chain is low and is pulled low while
+it is high, so it holds no state and stays low whenever GATE is low. Its own addition to the
+width is within 2.5 ps at every corner, so the shortest gate is the generator's own, which the
+test ring sees. The tester's margin is now 7 % or more at every corner. The bank's base of 11
+units and fixed group of 109 units put W = 0 between 120.5 ps (ff_hot) and 241.7 ps (ss_cold),
+inside the 120 to 250 ps range with under 1 % to spare at ff_hot, because the W = 0 width spreads
+2.06 times over the corners against the range's 2.08 (`doc/notes/bank-shortest-gate-band.md`).
+The largest code step at tt is the last one (W = 62 to 63), 9.3 % of the width; near W = 0 and
+W = 16 a step is 4.3 % and 3.8 %.
+
+The line's edge at the taps is three times faster than before (1.85 V/ns at tap 10 at tt), and
+each tap's pair of line inverters has 7.5 um^2 of gate, alike at every tap, with the taps set
+apart by length. In the pair bench, 40 receiver pairs at tap 1's sizes and 40 at tap 10's, each
+its own mismatch draw, are timed on the slope of their own tap, which the bench measures first on
+both drivers and their full lines at the same corner. The pair's width sigma is 1.4 to 3.9 ps in
+nine of the ten samples and 4.19 ps in one sample at ss_hot, where the line rises at 0.78 V/ns at
+tap 1; that row is listed in `signoff/pending`. The whole row's four mismatch samples give a
+tap-to-tap spread of 7.7 to 11.1 ps at tt (earlier 15.2 to 17.8 ps) and 15.2 to 18.5 ps at
+ss_cold, under the 30 ps limit in every sample and under the 20 ps aim at W = 16.
 
 Mismatch at the 300 ps code is run at tt, 1.08 V, with the code nearest 300 ps at each end taken
-from the recorded search in `doc/code_300ps.txt` (W = 10, 298.0 ps, at -20 C and W = 19,
-303.5 ps, at 85 C, made by `make code300` with the drawn core). In the 40-run mismatch bench the
-width at that code stays within -12.1 % to +19.4 % of the mismatch-free run at -20 C (sigma
-6.8 %) and within -12.0 % to +14.6 % at 85 C (sigma 5.5 %), against the limit of 25 %, and every
-run starts. The design aim of a sigma under 6 % is met at 85 C only. The share of each block is
-in `doc/mismatch_shares.rst`. The receivers' line inverters were given four times their gate
-area for it, which raised the receiver's input to 49.7 fF at tt (`tap_cin` bench), and the
-far-tap circuit loads its nine near taps with that figure.
+from the recorded search in `doc/code_300ps.txt` (W = 12, 303.9 ps, at -20 C and W = 23,
+297.0 ps, at 85 C, made by `make code300` with the drawn core). In the 40-run mismatch bench the
+width at that code stays within -8.9 % to +15.4 % of the mismatch-free run at -20 C (sigma
+5.5 %) and within -9.2 % to +10.0 % at 85 C (sigma 4.6 %), against the limit of 25 %, and every
+run starts. The design aim of a sigma under 6 % is met at both ends.
 
-Four mismatch samples of the whole row at tt gated every tap at W = 15 (rows
-`mc_gated_taps_300ps`). The tap-to-tap width spread was 15.9 to 17.7 ps at the end codes and
-15.2 to 17.8 ps at W = 15, under the 30 ps limit in every sample. The seeds are those of the
-earlier runs, but the core's netlist now holds fewer devices, so the samples are not expected
-to be the same dies as the earlier ones, whose end-code spreads were 17.0 to 30.9 ps. With every
-pixel loading the lines like a receiver (c_pixel = 50 fF) the row at tt still gates every tap,
-with 48.1 ps of skew and 0.76 ps of width spread (rows `pixel_rx_gated_taps`, `pixel_rx_skew`
-and `pixel_rx_width_match`).
-
-The delay generator has one strong-input delay cell a branch and a second cell in the ring's
-return path, so that the widths at W = 0 and at W = 17 keep their ratio to the test ring's period
-step over the corners (`delay_law` bench). The ratio still leaves its 5 % band at ff_cold. The
-far-tap jitter is a .noise estimate at W = 63 and misses the 5 ps stretch goal (5.6 ps at tt,
-3.7 to 9.1 ps over the corners, worst at ss_cold). The skew stays under the 100 ps limit at every
-corner but misses the 60 ps design target at ss_cold. The same benches at the two crossing
-conditions are in `doc/crossings.rst`.
+The far-tap jitter is a .noise estimate at W = 63 and meets the 5 ps stretch goal at four
+corners (3.58 ps at tt, 2.32 to 3.72 ps at the others); ss_cold gives 5.90 ps. The skew stays
+under the 60 ps design target at every corner. The threshold split that sets it grew with the
+faster edge to 120 mV at tt, past the 100 mV ceiling of the `tap_split` row, which was set for
+the slower edge and is listed. The row with every pixel at the receiver's 50 fF input (rows
+`pixel_rx_*`) still gates every tap with under 1 ps of spread, but with the faster edge its skew
+is 306 ps at tt; it now stands as a stress case until each segment gets its own gate line.
 
 The plot below shows taps 1, 5 and 10 at both end codes at tt, one period after steady state.
 It was made by `doc/plot_row.py` from the tt run folder of the row bench in the same clean-clone
@@ -115,9 +126,11 @@ is plotted in the datasheet, `doc/datasheet.rst`.
 
 ![Tap outputs at tt](doc/row_tt.png)
 
-The rows that are not met (the GATE_IN high margin at ss_cold, the jitter stretch goal and the
-own rows named above) are listed with their reasons in `signoff/pending`, which CI prints. The
-sign-off's last line is SIGNOFF OPEN while any row is listed.
+The rows that are not met (the receiver pair's sigma in one ss_hot sample, the slope match at
+four corners, the threshold split's ceiling, the delay-law band at the cold corners, the jitter
+stretch goal at ss_cold and the stress case with every pixel at the receiver's input) are listed
+with their reasons in `signoff/pending`, which CI prints. The sign-off's last line is SIGNOFF
+OPEN while any row is listed.
 
 ### 2.1 Drawn core
 
@@ -130,7 +143,7 @@ from the same clean-clone CI run.
 | Block | Size (um) | Area (um^2) | DRC errors | LVS | Extracted wiring (fF) | Own row |
 |---|---|---|---|---|---|---|
 | bias_ref | 74.5 x 37.2 | 2771 | 0 | match | 169.0 | IBANK 6.77 to 15.71 uA (limit 6 to 16 uA) |
-| code_bank | 56.2 x 171.7 | 9658 | 0 | match | 682.1 | ICODE(W = 0) / ICODE(W = 63) 8.79 to 8.87 (limit 8.70 to 9.05) |
+| code_bank | 73.4 x 153.9 | 11289 | 0 | match | 780.9 | ICODE(W = 0) / ICODE(W = 63) 6.68 to 6.73 (limit 6.59 to 6.86) |
 | delay_gen | 99.8 x 118.7 | 11842 | 0 | match | 630.3 | GATE_E to GATE_DELAY_E at W = 0, 79.5 to 161.1 ps (limit 300 ps) |
 
 Magic writes one device a drawn finger, dummies included, which made every bench on the drawn
@@ -138,15 +151,15 @@ core several times slower than on the schematics. `make layout` therefore runs `
 on each block and `layout/merge_extracted.py`, which merges the parallel fingers of Magic's
 netlist and drops the shorted dummies, keeping every wiring capacitor. The sign-off simulates
 these netlists (`build/merged/`), and each passes the block's LVS and pex. In bias_ref and
-code_bank each group becomes one device with w and ng summed (381 MOS down to 17 in the bank).
+code_bank each group becomes one device with w and ng summed (438 MOS down to 17 in the bank).
 In delay_gen each group stays one finger with m copies, because the kit's model gives a device
 of several fingers about a fifth less gate capacitance than the same fingers apart, which
 shortened the gate by 15 % (`doc/notes/layout-merged-delay-fingers.md`). With m copies its own
 row moved by under 0.4 ps.
 
 bias_ref's 1:4 NMOS pair and its PMOS mirror are common-centroid rows with dummies at both
-ends. The bank's 165 mirror units form one 11 by 15 common-centroid array inside a ring of
-dummies, with every group's centroid at the array centre. delay_gen is one branch drawn once
+ends. The bank's 188 mirror units and 7 filling dummies form one 13 by 15 common-centroid array
+inside a ring of dummies, with every group's centroid at the array centre. delay_gen is one branch drawn once
 and placed twice, mirrored about the block's vertical axis. The pictures are made by
 `doc/plot_layout.py` from the GDS.
 
@@ -198,33 +211,32 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 ## 5. Run time
 
-The clean-clone run of `.ci/run` that made the tables (commit 24a46a2, 11:52 to 12:09 UTC on
-2026-12-21) took 17 minutes on 8 cores, with 103 CPU-minutes in all. The sign-off of
-`signoff/auclane.toml` took 912 s of wall time and 99 CPU-minutes, its three planted faults
-included, and the three block configurations 11 s, 27 s and 35 s. The earlier clean-clone run of
-commit 0e38d32 took about 95 minutes. `.ci/run` prints the time of each configuration and,
-from `auclane/run_cost.py`, each bench's run minutes: the wall time of its runs summed. The
-sign-off runs eight jobs at a time, one ngspice thread each, except the model and tester benches,
-which run three decks at once inside each job. The table gives each bench of that run.
+The clean-clone run of `.ci/run` that made the tables (commit b81da9b, 18:58 to 19:39 UTC on
+2026-12-21) took about 41 minutes on 8 cores, over the 30-minute aim, with 290 run-minutes of
+ngspice in the sign-off of `signoff/auclane.toml` (2352 s of wall time) and the three block
+configurations 16 s, 32 s and under a minute. Other simulations ran on the same machine during
+that run. The earlier clean-clone run of commit 24a46a2 took 17 minutes with 183 run-minutes.
+`.ci/run` prints the time of each configuration and, from `auclane/run_cost.py`, each bench's
+run minutes: the wall time of its runs summed. The sign-off runs eight jobs at a time, one
+ngspice thread each, except the model and tester benches, which run three decks at once inside
+each job. The table gives each bench of that run.
 
 | Bench | Runs | Run minutes | What one run simulates |
 |---|---|---|---|
-| mismatch | 80 | 25.6 | far-tap circuit on the 10 us ramp, and its twin from the operating point |
-| row | 15 | 25.1 | whole row, two or three codes (five corners at 25 and 50 MHz, four samples, 50 fF pixels) |
-| model | 5 | 15.9 | block decks, three far-tap widths and the two rings |
-| jitter | 5 | 5.8 | .noise of each stage and one transient |
-| delay_law | 5 | 5.8 | generator widths and two ring periods |
-| tester | 5 | 7.5 | two rings to their fifth edge and three far-tap widths |
-| ring_cosim | 1 | 4.5 | ring at W = 55 with the controller, to DIV_OUT's second edge |
-| flow | 1 | 2.8 | the controller through the OpenROAD flow |
-| startup, startup_off, taps, cell, segment, logic | 26 | 5.4 | the short benches |
-| planted faults | 3 | 1.3 | taps, cell and logic benches on patched copies |
+| row | 19 | 71.2 | whole row, two or three codes (five corners at 25 and 50 MHz, four samples at tt and four at ss_cold, 50 fF pixels) |
+| rx_pairs | 10 | 63.5 | both drivers on their lines, then 80 receivers on the slopes they gave |
+| mismatch | 80 | 52.1 | far-tap circuit on the 10 us ramp, and its twin from the operating point |
+| model | 5 | 36.5 | block decks, three far-tap widths and the two rings |
+| jitter | 5 | 14.2 | .noise of each stage and one transient |
+| tester | 5 | 10.7 | two rings to their fifth edge and three far-tap widths |
+| delay_law | 5 | 7.9 | generator widths and two ring periods |
+| ring_cosim | 1 | 7.2 | ring at W = 55 with the controller, to DIV_OUT's second edge |
+| flow | 1 | 6.4 | the controller through the OpenROAD flow |
+| taps, slopes, startup, startup_off, rx_edges, cell, segment, logic | 41 | 18.9 | the short benches |
+| planted faults | 3 | 1.4 | taps, cell and logic benches on patched copies |
 
-The time came down through three changes, each checked on the figures. The first is the merged
-extracted netlists: one mismatch-free far-tap run at 1.08 V and -20 C took 17 s of wall time
-with the reference and the bank merged against 36 s on Magic's netlists, with the same width to
-0.01 ps. With delay_gen's copies as well the same run at W = 10 took 7 s, 2 ps shorter. The
-second is runs that stop once their figure is measured: the mismatch twin from its operating
-point, the rings at their last timed edge and the co-simulation at W = 55. The third is a 50 ps
-step limit in the row bench, which took 2.5 times less CPU than 10 ps at tt and moved the widths
-by under 3 ps and the mismatch-free spread by up to 1 ps.
+The new receivers made every far-tap run dearer (the mismatch bench from 25.6 to 52.1 minutes
+and the model from 15.9 to 36.5), and the pair bench and the ss_cold samples were added. Since
+that run the pair bench keeps its reference line idle while the pairs switch, at a 20 ps step
+limit. On a 2-core machine the sign-off would take about 145 minutes, past CI's 120, so the run's
+cost is listed in `signoff/pending` (`ci_time`).

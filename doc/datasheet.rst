@@ -136,14 +136,15 @@ The model and the tester procedure are compared with the transistors at W = 0, t
 gives their worst errors at each corner. The model's widths are model figures, the tester's are
 predictions of the procedure, and the transistor widths come from the same runs with the drawn
 core extracted and the rest schematic (``model`` and ``tester`` benches in the same clean-clone
-sign-off run, except the model at ss_cold and ss_hot, which failed there because its receiver
-deck still held a 50 ps gap and was rerun with gaps from 115 ps on the same netlists).
+sign-off run, except the model, which failed at ss_cold and ss_hot because its receiver deck
+still held a 50 ps gap, and was rerun at the five corners with gaps from 115 ps on the same
+netlists).
 
 ===========================================  ======  =====  =======  ======  =======  ======
 Parameter                                    Limit   tt     ss_cold  ss_hot  ff_cold  ff_hot
 ===========================================  ======  =====  =======  ======  =======  ======
 Far-tap width, W = 16, transistors (ps)      none    294.1  445.7    273.8   310.4    224.3
-Model width error, worst of three codes (%)  max 10  1.31   2.35     1.81    1.58     1.03
+Model width error, worst of three codes (%)  max 10  1.36   2.35     1.81    1.66     1.17
 Tester prediction error, worst code (%)      max 15  5.0    2.6      8.0     3.1      5.9
 ===========================================  ======  =====  =======  ======  =======  ======
 

@@ -70,7 +70,7 @@ schematic. The widths are compared on the lumped far-tap circuit at W = 0, 16 (t
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Model width error, worst of three codes (%) | at most 10 | 1.31 | 2.35 | 1.81 | 1.58 | 1.03 |
+| Model width error, worst of three codes (%) | at most 10 | 1.36 | 2.35 | 1.81 | 1.66 | 1.17 |
 | Tester prediction error, worst code (%) | at most 15 | 5.0 | 2.6 | 8.0 | 3.1 | 5.9 |
 | Delay cell's NMOS- over PMOS-starved delay | own, 1.0 to 1.5 | 1.21 | 1.14 | 1.17 | 1.23 | 1.21 |
 | Model jitter estimate at W = 0 / W = 16 (ps) | none | 0.60 / 0.74 | 0.98 / 1.19 | 0.72 / 0.85 | 0.56 / 0.70 | 0.39 / 0.49 |
@@ -78,10 +78,11 @@ schematic. The widths are compared on the lumped far-tap circuit at W = 0, 16 (t
 The model bench failed at ss_cold and ss_hot in that run, because its receiver deck still held
 a 50 ps gap, which the new receiver does not pass as a full pulse at the slow corners. The gaps
 now start at 115 ps, just under the shortest generator width (120 ps at ff_hot). The model's
-figures at ss_cold and ss_hot above come from `signoff sim signoff/auclane.toml model` at those
-corners with the new gaps after that run (same netlists); at ff_hot the new gaps moved the
-model's error from 1.03 % to 1.17 %. The model's typical curve, which the tester reads, was made
-again with the new gaps and moved by at most 0.5 ps.
+width errors above come from `signoff sim signoff/auclane.toml model` at the five corners with
+the new gaps after that run, on the same netlists (1.31 %, 1.58 % and 1.03 % at tt, ff_cold and
+ff_hot with the old gaps); its jitter estimates at ss_cold and ss_hot come from the same
+reruns. The model's typical curve, which the tester reads, was made again with the new gaps and
+moved by at most 0.5 ps.
 
 The receiver passes GATE and GATE_DELAY through the same line inverter and five inverters to a
 pass gate: GPIX follows the GATE chain while the GATE_DELAY chain is low and is pulled low while

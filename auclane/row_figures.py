@@ -20,16 +20,21 @@ class Pulse:
         return self.fall - self.rise
 
 
+def window(time, value, start, stop):
+    """The samples of one output inside [start, stop); fewer than two raise."""
+    inside = (time >= start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"no samples between {start:g} s and {stop:g} s")
+    return time[inside], value[inside]
+
+
 def tap_pulse(time, value, vdd, start, stop):
     """The first gate pulse of one tap inside [start, stop), or None.
 
     A pulse counts only where the tap output rises through half supply, reaches
     FULL_SWING of the supply and falls back through half supply in the window.
     """
-    inside = (time >= start) & (time < stop)
-    if np.count_nonzero(inside) < 2:
-        raise WaveformError(f"no samples between {start:g} s and {stop:g} s")
-    t, v = time[inside], value[inside]
+    t, v = window(time, value, start, stop)
 
     rises = crossings(t, v, vdd / 2, "rise")
     if rises.size == 0:
@@ -47,10 +52,8 @@ def tap_pulse(time, value, vdd, start, stop):
 
 def pulse_count(time, value, vdd, start, stop):
     """Rising half-supply crossings of one tap output inside [start, stop)."""
-    inside = (time >= start) & (time < stop)
-    if np.count_nonzero(inside) < 2:
-        raise WaveformError(f"no samples between {start:g} s and {stop:g} s")
-    return int(crossings(time[inside], value[inside], vdd / 2, "rise").size)
+    t, v = window(time, value, start, stop)
+    return int(crossings(t, v, vdd / 2, "rise").size)
 
 
 def code_figures(pulses, gate_fall=None, counts=None):

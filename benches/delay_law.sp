@@ -33,9 +33,10 @@ Vw5  w5s 0 {vdd * (floor(wcode / 32) - 2 * floor(wcode / 64))}
 Rw5  w5s w5 50
 
 * ---- row core and loads -----------------------------------------------------------
-* Each driver carries its whole line and ten tap inputs (50 fF each, tap_cin bench)
+* Each driver carries its whole line and ten tap inputs (54 fF each, between the
+* 51.8 and 55.6 fF of the tap_cin bench)
 * as one capacitor. RING_OUT feeds the test controller's first flip-flop.
-.param c_row = '10 * (k_wire * (ca_tm2 * w_line * 1e6 + 2 * cf_tm2) * l_seg * 1e6 + (floor(l_seg / pitch) - 1) * c_pixel) + 10 * 50f'
+.param c_row = '10 * (k_wire * (ca_tm2 * w_line * 1e6 + 2 * cf_tm2) * l_seg * 1e6 + (floor(l_seg / pitch) - 1) * c_pixel) + 10 * 54f'
 XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out line_g line_d  row_core
 XCLG   line_g   0 cparasitic c='c_row'
 XCLD   line_d   0 cparasitic c='c_row'

@@ -49,26 +49,27 @@ XSEG9  g8 g9   d8 d9   0  row_segment
 XSEG10 g9 g10  d9 d10  0  row_segment
 
 * ---- near taps --------------------------------------------------------------------
-* Taps 1 to 9 load each line with the receiver's input, 49.7 fF at tt with the lines
-* low (tap_cin bench).
-XCG1   g1 0 cparasitic c=49.7f
-XCG2   g2 0 cparasitic c=49.7f
-XCG3   g3 0 cparasitic c=49.7f
-XCG4   g4 0 cparasitic c=49.7f
-XCG5   g5 0 cparasitic c=49.7f
-XCG6   g6 0 cparasitic c=49.7f
-XCG7   g7 0 cparasitic c=49.7f
-XCG8   g8 0 cparasitic c=49.7f
-XCG9   g9 0 cparasitic c=49.7f
-XCD1   d1 0 cparasitic c=49.7f
-XCD2   d2 0 cparasitic c=49.7f
-XCD3   d3 0 cparasitic c=49.7f
-XCD4   d4 0 cparasitic c=49.7f
-XCD5   d5 0 cparasitic c=49.7f
-XCD6   d6 0 cparasitic c=49.7f
-XCD7   d7 0 cparasitic c=49.7f
-XCD8   d8 0 cparasitic c=49.7f
-XCD9   d9 0 cparasitic c=49.7f
+* Taps 1 to 9 load each line with the receiver's input at tt with the lines low: the
+* tap_cin bench gives 51.8 fF at tap 1 and 55.6 fF at tap 10, and the taps between take
+* the line inverter's NMOS width between those two (the overlap grows with width).
+XCG1   g1 0 cparasitic c=51.8f
+XCG2   g2 0 cparasitic c=52.4f
+XCG3   g3 0 cparasitic c=53.0f
+XCG4   g4 0 cparasitic c=53.5f
+XCG5   g5 0 cparasitic c=54.1f
+XCG6   g6 0 cparasitic c=54.6f
+XCG7   g7 0 cparasitic c=55.0f
+XCG8   g8 0 cparasitic c=55.3f
+XCG9   g9 0 cparasitic c=55.6f
+XCD1   d1 0 cparasitic c=51.8f
+XCD2   d2 0 cparasitic c=52.4f
+XCD3   d3 0 cparasitic c=53.0f
+XCD4   d4 0 cparasitic c=53.5f
+XCD5   d5 0 cparasitic c=54.1f
+XCD6   d6 0 cparasitic c=54.6f
+XCD7   d7 0 cparasitic c=55.0f
+XCD8   d8 0 cparasitic c=55.3f
+XCD9   d9 0 cparasitic c=55.6f
 
 * ---- far tap and its pixel -----------------------------------------------------------
 XTAP   vdd 0 g10 d10 gpix tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}

@@ -2,7 +2,7 @@
 * tap_rx.sp   Threshold-skewed tap receiver and edge-combining gate
 * ---------------------------------------------------------------------------
 
-.subckt tap_rx VDD VSS G GD GPIX wp=5u wn=6.1u lpmos=0.5u lnmos=0.82u
+.subckt tap_rx VDD VSS G GD GPIX wp=5u wn=7.96u lpmos=0.5u lnmos=1.005u
 
 * ---- line inverters ----------------------------------------------------------
 * The NMOS pulls gb down on the rising line and sets both the delay on the ramp and

@@ -16,4 +16,5 @@ does not shrink with width.
 Fix: the PMOS of the slow stages at 0.26u or longer (the second stage 10u/0.4u, which switches
 on the slow edge of gb), the NMOS at 0.22u to 0.3u, and 0.18u only in the fast last stages.
 The chains were taken to six inverters a line, for the reason in `tap-short-gap-combine.md`.
-The rx_pairs deck (tt and ss_hot, two samples) then gave 2.13 to 2.87 ps and 2.86 to 3.79 ps.
+With the line NMOS at 8 um^2 of gate, 40 pairs a size on 1.5 V/ns ramps (two samples) then
+gave at most 2.63 ps at tt and 3.61 ps at ss_hot.

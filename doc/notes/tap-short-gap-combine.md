@@ -15,5 +15,5 @@ could centre both gaps.
 
 Fix: two more inverters a line, small and fast (stages 5 and 6), and GPIX taken straight from
 the pass gate and the pull-down. Both lines still pass the same six stages. rx_edges now gives
-offsets of -2.25 to +2.47 ps over both gaps, both tap sizes and all five corners, with one
+offsets of -1.8 to +2.54 ps over both gaps, both tap sizes and all five corners, with one
 pulse a cycle at every receiver.

@@ -12,7 +12,7 @@ DC split says little about the compensation unless it comes from the NMOS alone,
 delay is about three times the split over the slope.
 
 Fix: both lengths vary along the row at a constant gate area. The NMOS length sets the delay
-(0.82u at tap 1 to 0.5u at tap 10, 114 ps between them on equal ramps at tt) and the PMOS length
-sets the DC split (120 mV at tt). On equal 1.5 V/ns ramps the delay between tap 1 and tap 10 is
-97 to 149 ps over the corners while the DC split runs from 68 to 185 mV, so the row's fit has to
-be made on the delays.
+(1.005u at tap 1 to 0.63u at tap 10, 116 ps between them on equal ramps at tt) and the PMOS
+length sets the DC split (121 mV at tt). On equal 1.5 V/ns ramps the delay between tap 1 and
+tap 10 runs from 100 ps (ss_cold) to 149 ps (ff_hot) while the DC split runs from 70 to 183 mV,
+so the row's fit has to be made on the delays.

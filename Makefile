@@ -9,7 +9,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG     := signoff/auclane.toml
 
-.PHONY: setup test row startup startup_off mismatch segment taps tap_cin delay_law jitter model typical-curve tester code300 shares crossings logic flow ring_cosim signoff lock clean plots
+.PHONY: setup test row startup startup_off mismatch segment taps tap_cin delay_law jitter model typical-curve tester code300 shares crossings logic flow ring_cosim netlist example signoff lock clean plots
 
 # ---- set-up ----------------------------------------------------------------
 setup:
@@ -41,6 +41,8 @@ row: layout
 	@signoff sim $(CONFIG) row --corner $(CORNER) --samples 0 --at fgate=25e6 --at c_pixel=2e-15 \
 	  $(if $(CODE),--at code_extra=$(CODE)) --out $(ROW_OUT) > $(ROW_OUT).log 2>&1 || true
 	@$(PYTHON) benches/row_report.py $(ROW_OUT)
+	@$(PYTHON) doc/plot_row.py $(ROW_OUT)/spec/row/*/ $(ROW_OUT).png
+	@echo "row: taps plotted in $(ROW_OUT).png"
 
 startup startup_off segment taps tap_cin delay_law jitter model: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -89,6 +91,22 @@ CROSSING_BENCHES ?= startup startup_off delay_law taps row
 crossings: layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_hv,ff_hot_lv --samples 0 -j 6 --out build/crossings
 
+# ---- integration -------------------------------------------------------------
+# netlist writes the whole row in one file, the drawn blocks from build/merged and the
+# rest from their schematics, for an integrator's own deck. example runs examples/row_tt.sp
+# in plain ngspice from its own folder, so that ngspice reads the .spiceinit there, and
+# fails unless its three far-pixel widths are within 1 % of the datasheet's.
+netlist: layout
+	$(PYTHON) benches/row_netlist.py
+
+example: netlist
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "example: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
+	@mkdir -p build/example
+	@echo "example: examples/row_tt.sp in plain ngspice, three codes; its log is build/example/row_tt.log"
+	@cd examples && ngspice -b row_tt.sp > ../build/example/row_tt.log 2>&1 || \
+	  { tail -n 20 ../build/example/row_tt.log >&2; echo "example: ngspice failed" >&2; exit 1; }
+	$(PYTHON) benches/example_check.py build/example/row_tt.log
+
 # ---- sign-off --------------------------------------------------------------
 signoff: layout
 	signoff run $(CONFIG)
@@ -125,4 +143,4 @@ layout:
 # ---- plots -----------------------------------------------------------------
 # Needs the tt run folder of a whole sign-off run (make signoff).
 plots:
-	$(PYTHON) doc/plot_row.py build/signoff/auclane/spec/row/tt doc/row_tt.png 1.2
+	$(PYTHON) doc/plot_row.py build/signoff/auclane/spec/row/tt doc/row_tt.png

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # code_300ps.py   Width code nearest 300 ps on the far-tap twin
 # ---------------------------------------------------------------------------
-import subprocess
 import sys
 from pathlib import Path
 
@@ -57,8 +56,7 @@ def main():
         # one row of the code record, which benches/code_record.py gathers
         entry = CodeEntry(temp, vdd, code, width, step)
         (folder / "code_entry.txt").write_text(format_record([entry]))
-    except (far_tap.SimulationError, WaveformError, CodeRecordError,
-            subprocess.TimeoutExpired) as error:
+    except (far_tap.SimulationError, WaveformError, CodeRecordError) as error:
         print(f"code_300ps: {error}", file=sys.stderr)
         return 1
     return 0

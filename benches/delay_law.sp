@@ -4,10 +4,13 @@ Auclane delay law: short widths against the test ring's period step
 * ---------------------------------------------------------------------------
 .include $ROOT/cir/delay_gen.sp
 .include $ROOT/cir/row_core.sp
+.include $ROOT/cir/row_segment.sp
+.include $ROOT/cir/row_lines.sp
+.include $ROOT/cir/tap_sizes.sp
+.include $ROOT/benches/code_300.inc
 
 .param wcode    = 0
 .param ring     = 0
-.param code_300 = 17
 .csparam code_300_cs = 'code_300'
 .csparam vsupply     = 'vdd'
 
@@ -32,14 +35,22 @@ Rw4  w4s w4 50
 Vw5  w5s 0 {vdd * (floor(wcode / 32) - 2 * floor(wcode / 64))}
 Rw5  w5s w5 50
 
-* ---- row core and loads -----------------------------------------------------------
-* Each driver carries its whole line and ten tap inputs (54 fF each, between the
-* 51.8 and 55.6 fF of the tap_cin bench)
-* as one capacitor. RING_OUT feeds the test controller's first flip-flop.
-.param c_row = '10 * (k_wire * (ca_tm2 * w_line * 1e6 + 2 * cf_tm2) * l_seg * 1e6 + (floor(l_seg / pitch) - 1) * c_pixel) + 10 * 54f'
-XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out line_g line_d  row_core
-XCLG   line_g   0 cparasitic c='c_row'
-XCLD   line_d   0 cparasitic c='c_row'
+* ---- row core, lines and taps -----------------------------------------------------
+* RING_OUT feeds the test controller's first flip-flop.
+XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out g0 d0  row_core
+XLINES g0 d0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 0 row_lines
++ rsq_tm2={rsq_tm2} ca_tm2={ca_tm2} cf_tm2={cf_tm2} k_wire={k_wire} w_line={w_line}
++ l_seg={l_seg} pitch={pitch} c_pixel={c_pixel}
+XTAP1  vdd 0 g1  d1  gpix1  tap_rx wp={tap_wp1}  wn={tap_wn1}  lpmos={tap_lp1}  lnmos={tap_ln1}
+XTAP2  vdd 0 g2  d2  gpix2  tap_rx wp={tap_wp2}  wn={tap_wn2}  lpmos={tap_lp2}  lnmos={tap_ln2}
+XTAP3  vdd 0 g3  d3  gpix3  tap_rx wp={tap_wp3}  wn={tap_wn3}  lpmos={tap_lp3}  lnmos={tap_ln3}
+XTAP4  vdd 0 g4  d4  gpix4  tap_rx wp={tap_wp4}  wn={tap_wn4}  lpmos={tap_lp4}  lnmos={tap_ln4}
+XTAP5  vdd 0 g5  d5  gpix5  tap_rx wp={tap_wp5}  wn={tap_wn5}  lpmos={tap_lp5}  lnmos={tap_ln5}
+XTAP6  vdd 0 g6  d6  gpix6  tap_rx wp={tap_wp6}  wn={tap_wn6}  lpmos={tap_lp6}  lnmos={tap_ln6}
+XTAP7  vdd 0 g7  d7  gpix7  tap_rx wp={tap_wp7}  wn={tap_wn7}  lpmos={tap_lp7}  lnmos={tap_ln7}
+XTAP8  vdd 0 g8  d8  gpix8  tap_rx wp={tap_wp8}  wn={tap_wn8}  lpmos={tap_lp8}  lnmos={tap_ln8}
+XTAP9  vdd 0 g9  d9  gpix9  tap_rx wp={tap_wp9}  wn={tap_wn9}  lpmos={tap_lp9}  lnmos={tap_ln9}
+XTAP10 vdd 0 g10 d10 gpix10 tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
 XCRING ring_out 0 cparasitic c=5f
 
 .control
@@ -118,6 +129,7 @@ let ring_w63_ns = ring_63 * 1e9
 let ring_diff_ps = ring_diff * 1e12
 let ratio_short = width_short / ring_diff
 let ratio_300 = width_code / ring_diff
+echo "code_300 = $&code_300_cs"
 echo "width_short_ps = $&width_short_ps"
 echo "width_code_ps = $&width_code_ps"
 echo "ring_w62_ns = $&ring_w62_ns"

@@ -4,6 +4,7 @@ Auclane drivers and lines: tap slopes and slew-leg margin from one input edge
 * ---------------------------------------------------------------------------
 .include $ROOT/cir/tap_sizes.sp
 .include $ROOT/cir/row_segment.sp
+.include $ROOT/cir/row_lines.sp
 
 .csparam vsupply = 'vdd'
 
@@ -23,16 +24,9 @@ XSLEW  vdd 0 ifloor islew_g islew_gd  slew_bias
 * Each tap drives its pixel's enable switch and 3 fF of wire, as in the row.
 XDRVG  vdd 0 in_g g0 islew_g   row_driver
 XDRVD  vdd 0 in_d d0 islew_gd  row_driver
-XSEG1  g0 g1  d0 d1  0  row_segment
-XSEG2  g1 g2  d1 d2  0  row_segment
-XSEG3  g2 g3  d2 d3  0  row_segment
-XSEG4  g3 g4  d3 d4  0  row_segment
-XSEG5  g4 g5  d4 d5  0  row_segment
-XSEG6  g5 g6  d5 d6  0  row_segment
-XSEG7  g6 g7  d6 d7  0  row_segment
-XSEG8  g7 g8  d7 d8  0  row_segment
-XSEG9  g8 g9  d8 d9  0  row_segment
-XSEG10 g9 g10 d9 d10 0  row_segment
+XLINES g0 d0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 0 row_lines
++ rsq_tm2={rsq_tm2} ca_tm2={ca_tm2} cf_tm2={cf_tm2} k_wire={k_wire} w_line={w_line}
++ l_seg={l_seg} pitch={pitch} c_pixel={c_pixel}
 XTAP1  vdd 0 g1  d1  gpix1  tap_rx wp={tap_wp1} wn={tap_wn1} lpmos={tap_lp1} lnmos={tap_ln1}
 XTAP2  vdd 0 g2  d2  gpix2  tap_rx wp={tap_wp2} wn={tap_wn2} lpmos={tap_lp2} lnmos={tap_ln2}
 XTAP3  vdd 0 g3  d3  gpix3  tap_rx wp={tap_wp3} wn={tap_wn3} lpmos={tap_lp3} lnmos={tap_ln3}

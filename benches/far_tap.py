@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +22,9 @@ PERIODS = 1.5
 # bank's base of 11 units and fixed group of 109 (the generator alone gives 296.6 ps at
 # W = 16 and 307.8 ps at W = 17)
 CODE_300 = 16
+
+# Plain decks take CODE_300 from benches/code_300.inc. Rewrite it after a change here with
+# python3 benches/far_tap.py > benches/code_300.inc
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -54,13 +58,13 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def ngspice(folder, name, timeout=1800):
+def ngspice(folder, name):
     """Run NAME.sp in folder in batch mode; the text of NAME.log."""
     folder = Path(folder)
     log = folder / f"{name}.log"
     with log.open("w") as out:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+                                stderr=subprocess.STDOUT)
     text = log.read_text()
 
     # ngspice exits 0 after most run-time errors, so its log is read too
@@ -118,3 +122,17 @@ def run(folder, name, header, netlist, fgate, code, ramp=True, periods=PERIODS, 
     if volts < 0:
         raise SimulationError(f"{log}: no reference reading")
     return volts, run_folder / "far_tap.dat"
+
+
+def code_include():
+    """Text of benches/code_300.inc, which sets the deck parameter code_300 to CODE_300."""
+    return ("* " + "-" * 75 + "\n"
+            "* code_300.inc   Width code nearest 300 ps at tt (generated)\n"
+            "* " + "-" * 75 + "\n"
+            "* Written by python3 benches/far_tap.py > benches/code_300.inc from CODE_300\n"
+            "* in benches/far_tap.py. Edit CODE_300 there and rewrite this file.\n"
+            f".param code_300 = {CODE_300}\n")
+
+
+if __name__ == "__main__":
+    sys.stdout.write(code_include())

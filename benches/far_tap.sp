@@ -8,6 +8,7 @@ Auclane far-tap circuit: row core, ten line segments and the far tap
 *   ramp_start  ramp_time  gate_start  tstop  max_step   in seconds
 .include $ROOT/cir/tap_sizes.sp
 .include $ROOT/cir/row_segment.sp
+.include $ROOT/cir/row_lines.sp
 .include $ROOT/cir/row_core.sp
 
 .csparam tstop_cs    = 'tstop'
@@ -37,16 +38,9 @@ Rw5  w5s w5 50
 * ---- core and lines -----------------------------------------------------------
 XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out g0 d0  row_core
 XCRING ring_out 0 cparasitic c=5f
-XSEG1  g0 g1   d0 d1   0  row_segment
-XSEG2  g1 g2   d1 d2   0  row_segment
-XSEG3  g2 g3   d2 d3   0  row_segment
-XSEG4  g3 g4   d3 d4   0  row_segment
-XSEG5  g4 g5   d4 d5   0  row_segment
-XSEG6  g5 g6   d5 d6   0  row_segment
-XSEG7  g6 g7   d6 d7   0  row_segment
-XSEG8  g7 g8   d7 d8   0  row_segment
-XSEG9  g8 g9   d8 d9   0  row_segment
-XSEG10 g9 g10  d9 d10  0  row_segment
+XLINES g0 d0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 0 row_lines
++ rsq_tm2={rsq_tm2} ca_tm2={ca_tm2} cf_tm2={cf_tm2} k_wire={k_wire} w_line={w_line}
++ l_seg={l_seg} pitch={pitch} c_pixel={c_pixel}
 
 * ---- near taps --------------------------------------------------------------------
 * Taps 1 to 9 load each line with the receiver's input at tt with the lines low: the

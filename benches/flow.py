@@ -19,7 +19,6 @@ PLATFORM = "ihp-sg13g2"
 CLOCK = "clk_ring"
 SOURCES = [ROOT / "flow" / "config.mk", ROOT / "flow" / "constraint.sdc",
            ROOT / "flow" / "corner_report.tcl", ROOT / "rtl" / "test_ctrl.sv"]
-TIMEOUT = 1800
 
 
 def main():
@@ -42,13 +41,8 @@ def main():
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={folder / 'config.mk'}",
                f"WORK_HOME={folder}", "NUM_CORES=2", "finish"]
     log = folder / "flow.log"
-    try:
-        with log.open("w") as out:
-            result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                    timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        print(f"flow: the flow ran past {TIMEOUT} s, see {log}", file=sys.stderr)
-        return 1
+    with log.open("w") as out:
+        result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         print(f"flow: make stopped with exit code {result.returncode}, see {log}", file=sys.stderr)
         return 1

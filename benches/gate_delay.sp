@@ -4,6 +4,10 @@ gate_delay
 * ---------------------------------------------------------------------------
 .include $ROOT/cir/bias_ref.sp
 .include $ROOT/cir/code_bank.sp
+.include $ROOT/cir/slew_bias.sp
+.include $ROOT/cir/row_driver.sp
+.include $ROOT/cir/row_segment.sp
+.include $ROOT/cir/row_lines.sp
 
 .param wcode = 0
 .csparam period = '1 / fgate'
@@ -36,19 +40,15 @@ Xbank  vdd  0  ibank  w0 w1 w2 w3 w4 w5  icode  ifix          code_bank
 Xgen   vdd  0  gate_in  icode  ifix  test_en  gate_e  gate_delay_e  ring_out  delay_gen
 
 * ---- loads -------------------------------------------------------------------
-* slew_bias's floor diode on IFLOOR, and the test controller's input on RING_OUT
-XLF    ifloor  ifloor  0  0  sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* slew_bias on IFLOOR, both row drivers on the outputs with their lines, and the
+* test controller's input on RING_OUT
+Xslew  vdd  0  ifloor  islew_g  islew_gd                      slew_bias
+XDRVG  vdd  0  gate_e        line_g  islew_g                  row_driver
+XDRVD  vdd  0  gate_delay_e  line_d  islew_gd                 row_driver
+XLINES line_g line_d g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 0 row_lines
++ rsq_tm2={rsq_tm2} ca_tm2={ca_tm2} cf_tm2={cf_tm2} k_wire={k_wire} w_line={w_line}
++ l_seg={l_seg} pitch={pitch} c_pixel={c_pixel}
 XCRING ring_out  0  cparasitic c=5f
-
-* each output drives a row driver's first two pre-driver stages (XP1/XN1, XP2/XN2)
-XPE1   ne1  gate_e  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNE1   ne1  gate_e  0    0    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPE2   ne2  ne1     vdd  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XNE2   ne2  ne1     0    0    sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPD1   nd1  gate_delay_e  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XND1   nd1  gate_delay_e  0    0    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPD2   nd2  nd1     vdd  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XND2   nd2  nd1     0    0    sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * ---- second rising edge of each code ---------------------------------------
 * A failed measure keeps its old value, so a negative start marks a failure.

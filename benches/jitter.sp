@@ -11,10 +11,13 @@ Auclane far-tap jitter: an estimate from .noise of each stage at its crossing
 * divided by the line's slope. The squaring inverters, the pre-drivers and the
 * receivers' later stages switch in tens of ps and are left out.
 .include $ROOT/cir/tap_sizes.sp
+.include $ROOT/cir/delay_branch.sp
 .include $ROOT/cir/row_segment.sp
+.include $ROOT/cir/row_lines.sp
 
 .param rsense = 10
 .csparam rsense_cs = 'rsense'
+.csparam half_cs   = 'vdd / 2'
 Vdd    vdd   0 {vdd}
 Vhalf  half  0 {vdd / 2}
 
@@ -24,17 +27,9 @@ XBANK  vdd 0 ibank w63 w63 w63 w63 w63 w63 icode ifix  code_bank
 Rw63   w63 vdd 50
 XSLEW  vdd 0 ifloor islew_g islew_gd                   slew_bias
 
-* ---- branch bias, replica of the delay generator's ---------------------------
-XNDC   icode  icode  0    0    sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-XNMC   vbpc   icode  0    0    sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-XPDC   vbpc   vbpc   vdd  vdd  sg13_lv_pmos w=32u   l=0.5u  ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
-XCNC   icode  0      cap_cmim w=20u l=20u
-XCPC   vdd    vbpc   cap_cmim w=20u l=20u
-XNDF   ifix   ifix   0    0    sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-XNMF   vbpf   ifix   0    0    sg13_lv_nmos w=13.6u l=0.85u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-XPDF   vbpf   vbpf   vdd  vdd  sg13_lv_pmos w=32u   l=0.5u  ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
-XCNF   ifix   0      cap_cmim w=20u l=20u
-XCPF   vdd    vbpf   cap_cmim w=20u l=20u
+* ---- branch bias, as in the delay generator --------------------------------
+XBC    vdd 0 icode vbpc                                branch_bias
+XBF    vdd 0 ifix  vbpf                                branch_bias
 
 * ---- noise probes: outputs held at mid-supply --------------------------------
 * A low input gives a falling output (NMOS starved), a high one a rising output.
@@ -51,15 +46,11 @@ RSFF   pff  half {rsense} noisy=0
 RSFR   pfr  half {rsense} noisy=0
 RSDRV  pdrv half {rsense} noisy=0
 
-* The far tap's line inverter, as drawn in tap_rx: one copy finds the switching
-* point, the other is held there for .noise.
+* The far tap's receiver, with its input held at the line inverter's switching
+* point. The inverter's output gb is left on the receiver's own next stage, and
+* .noise refers its noise to the input.
 Vrxin  rxin  0 dc 0.55 ac 1
-Vrxout rxout 0 0.55
-XPRF   rxfree rxin vdd vdd sg13_lv_pmos w={tap_wp10} l=0.25u as={tap_wp10*0.34u} ad={tap_wp10*0.34u} ps={2*(tap_wp10+0.34u)} pd={2*(tap_wp10+0.34u)}
-XNRF   rxfree rxin 0   0   sg13_lv_nmos w={tap_wn10} l=0.25u as={tap_wn10*0.34u} ad={tap_wn10*0.34u} ps={2*(tap_wn10+0.34u)} pd={2*(tap_wn10+0.34u)}
-XPRH   prx    rxin vdd vdd sg13_lv_pmos w={tap_wp10} l=0.25u as={tap_wp10*0.34u} ad={tap_wp10*0.34u} ps={2*(tap_wp10+0.34u)} pd={2*(tap_wp10+0.34u)}
-XNRH   prx    rxin 0   0   sg13_lv_nmos w={tap_wn10} l=0.25u as={tap_wn10*0.34u} ad={tap_wn10*0.34u} ps={2*(tap_wn10+0.34u)} pd={2*(tap_wn10+0.34u)}
-RSRX   prx    rxout {rsense} noisy=0
+XRX    vdd 0 rxin 0 rxpix tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
 
 * ---- transition times: two cells a branch, a driver on the far line ------------
 Vstep  stepsrc 0 pulse(0 {vdd} 1n 100p 100p 20n 40n)
@@ -69,16 +60,9 @@ XTC2   vdd 0 tc1  tc2 vbpc icode delay_cell
 XTF1   vdd 0 step tf1 vbpf ifix  delay_cell
 XTF2   vdd 0 tf1  tf2 vbpf ifix  delay_cell
 XTDRV  vdd 0 step g0  islew_gd   row_driver
-XSEG1  g0 g1  0 0 0 row_segment
-XSEG2  g1 g2  0 0 0 row_segment
-XSEG3  g2 g3  0 0 0 row_segment
-XSEG4  g3 g4  0 0 0 row_segment
-XSEG5  g4 g5  0 0 0 row_segment
-XSEG6  g5 g6  0 0 0 row_segment
-XSEG7  g6 g7  0 0 0 row_segment
-XSEG8  g7 g8  0 0 0 row_segment
-XSEG9  g8 g9  0 0 0 row_segment
-XSEG10 g9 g10 0 0 0 row_segment
+XLINES g0 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 0 0 0 0 0 0 0 0 0 0 0 row_lines
++ rsq_tm2={rsq_tm2} ca_tm2={ca_tm2} cf_tm2={cf_tm2} k_wire={k_wire} w_line={w_line}
++ l_seg={l_seg} pitch={pitch} c_pixel={c_pixel}
 XTAP   vdd 0 g10 0 tpix tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
 XCPIX  tpix 0 cparasitic c=8f
 
@@ -89,14 +73,13 @@ set cells = 1
 * switching point of the far tap's line inverter
 dc Vrxin 0.2 1.0 0.5m
 let vm = -1
-meas dc vm when v(rxfree) = v(rxin)
+meas dc vm when v(xrx.gb) = v(rxin)
 if vm lt 0
   echo "jitter: no switching point"
   quit 1
 end
 set vm = "$&vm"
 alter Vrxin dc = $vm
-alter Vrxout dc = $vm
 
 * stage currents
 op
@@ -127,7 +110,7 @@ set sfr = "$&s"
 noise v(pdrv, half) Vhi lin 1 1g 1g
 let s = (onoise_spectrum / rsense_cs)^2
 set sdrv = "$&s"
-noise v(prx, rxout) Vrxin lin 1 1g 1g
+noise v(xrx.gb) Vrxin lin 1 1g 1g
 let e = inoise_spectrum
 set erx = "$&e"
 
@@ -144,11 +127,14 @@ let tfar1 = -1
 let tfar2 = -1
 let trx1 = -1
 let trx2 = -1
-meas tran tstep when v(step) = $vm rise=1
-meas tran tcm when v(xtc1.mid) = $vm fall=1
-meas tran tco when v(tc1) = $vm rise=1
-meas tran tfm when v(xtf1.mid) = $vm fall=1
-meas tran tfo when v(tf1) = $vm rise=1
+* The cells' stages are timed at half supply and the line at the receiver's
+* switching point. Timed at the receiver's point (320 mV at tt), a cell's output
+* rose through it before the cell's mid node fell through it, a negative stage time.
+meas tran tstep when v(step) = $&half_cs rise=1
+meas tran tcm when v(xtc1.mid) = $&half_cs fall=1
+meas tran tco when v(tc1) = $&half_cs rise=1
+meas tran tfm when v(xtf1.mid) = $&half_cs fall=1
+meas tran tfo when v(tf1) = $&half_cs rise=1
 meas tran tfar when v(g10) = $vm rise=1
 let v1 = $vm - 0.03
 let v2 = $vm + 0.03
@@ -160,6 +146,10 @@ meas tran trx1 when v(xtap.gb) = $&v3 fall=1
 meas tran trx2 when v(xtap.gb) = $&v4 fall=1
 if tstep lt 0 | tcm lt 0 | tco lt 0 | tfm lt 0 | tfo lt 0 | tfar lt 0 | tfar1 lt 0 | tfar2 lt 0 | trx1 lt 0 | trx2 lt 0
   echo "jitter: a transition was not found"
+  quit 1
+end
+if tcm le tstep | tco le tcm | tfm le tstep | tfo le tfm | tfar le tstep
+  echo "jitter: a stage time is not positive"
   quit 1
 end
 

@@ -17,7 +17,6 @@ BENCHES = {
     "test_ctrl_tb": ("failures", "checks"),
     "test_ctrl_reset_tb": ("x_outputs",),
 }
-TIMEOUT = 300
 
 
 class LogicError(RuntimeError):
@@ -31,14 +30,14 @@ def run_bench(folder, top):
     result = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(target), str(RTL),
          str(ROOT / "tb" / f"{top}.sv")],
-        capture_output=True, text=True, timeout=TIMEOUT)
+        capture_output=True, text=True)
     compile_log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise LogicError(f"iverilog failed on {top}, see {compile_log}")
 
     log = folder / f"{top}.log"
     result = subprocess.run(["vvp", "-n", str(target)], cwd=folder, capture_output=True,
-                            text=True, timeout=TIMEOUT)
+                            text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise LogicError(f"vvp stopped with exit code {result.returncode} on {top}, see {log}")
@@ -55,7 +54,7 @@ def main():
     try:
         for top, names in BENCHES.items():
             figures.update(read_printed(run_bench(folder, top), names, convert=int))
-    except (LogicError, PrintedError, subprocess.TimeoutExpired) as error:
+    except (LogicError, PrintedError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 

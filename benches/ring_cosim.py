@@ -3,7 +3,6 @@
 # ring_cosim.py   Transistor test ring divided by test_ctrl
 # ---------------------------------------------------------------------------
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -41,14 +40,14 @@ def main():
         (folder / "ring_cosim.sp").write_text(deck)
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        far_tap.ngspice(folder, "ring_cosim", timeout=3600)
+        far_tap.ngspice(folder, "ring_cosim")
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
         time, waves = read_wrdata(folder / "core_lumped.dat", ["v(ring_out)", "v(div_out)"])
         figures = ring_divide(time, waves["v(ring_out)"], waves["v(div_out)"], vdd)
     except (test_ctrl_cosim.CompileError, far_tap.SimulationError, WaveformError,
-            FileNotFoundError, subprocess.TimeoutExpired) as error:
+            FileNotFoundError) as error:
         print(f"ring_cosim: {error}", file=sys.stderr)
         return 1
 

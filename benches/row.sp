@@ -4,6 +4,7 @@ Auclane row: whole row at the gating rate, width codes 0 and 63
 * ---------------------------------------------------------------------------
 .include $ROOT/cir/tap_sizes.sp
 .include $ROOT/cir/row_segment.sp
+.include $ROOT/cir/row_lines.sp
 .include $ROOT/cir/delay_gen.sp
 .include $ROOT/cir/row_core.sp
 .include $ROOT/cir/row.sp
@@ -40,6 +41,8 @@ Rw5  w5s w5 50
 * ---- row ---------------------------------------------------------------------
 XROW vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out
 + gpix1 gpix2 gpix3 gpix4 gpix5 gpix6 gpix7 gpix8 gpix9 gpix10 row
++ rsq_tm2={rsq_tm2} ca_tm2={ca_tm2} cf_tm2={cf_tm2} k_wire={k_wire} w_line={w_line}
++ l_seg={l_seg} pitch={pitch} c_pixel={c_pixel}
 
 * ---- loads -------------------------------------------------------------------
 * RING_OUT feeds the test controller's first flip-flop

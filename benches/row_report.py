@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # row_report.py   Figures of one whole-row run, as a table
 # ---------------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
@@ -25,6 +26,27 @@ EXTRA = (
     ("width_spread_code_ps", "Width spread at the extra code", "ps"),
     ("code_gated_taps", "Taps gated at the extra code", ""),
 )
+RUN_LINE = re.compile(r"^\* run at (\w+), ([\d.]+) V, (-?[\d.]+) C\s*$", re.M)
+
+
+def param(deck, name):
+    found = re.search(rf"^\.param {name}=(\S+)\s*$", deck, re.M)
+    if not found:
+        raise PrintedError(f"run.sp sets no {name}")
+    return float(found.group(1))
+
+
+def condition(folder):
+    """The run's corner, supply, temperature, gating rate and pixel load, as a heading."""
+    deck = (folder / "run.sp").read_text()
+    found = RUN_LINE.search(deck)
+    if not found:
+        raise PrintedError("run.sp does not say its corner, supply and temperature")
+    corner, vdd, temp = found.groups()
+    fgate = param(deck, "fgate")
+    c_pixel = param(deck, "c_pixel")
+    return (f"Whole row at {corner}, {float(vdd):g} V, {float(temp):g} C, gating at "
+            f"{fgate / 1e6:g} MHz, {c_pixel * 1e15:g} fF a pixel on the row lines")
 
 
 def run_folder(out):
@@ -40,6 +62,7 @@ def main(argv):
         return 2
     try:
         folder = run_folder(argv[1])
+        heading = condition(folder)
         post = (folder / "post.log").read_text()
         names = [name for name, _, _ in FIGURES if name != "power_mw"]
         figures = read_printed(post, names)
@@ -51,7 +74,7 @@ def main(argv):
         print(f"row_report: {error}", file=sys.stderr)
         return 1
 
-    print(f"Whole row, {folder.name}")
+    print(heading)
     for name, label, unit in FIGURES + EXTRA:
         if name in figures:
             print(f"  {label:<44s} {figures[name]:>10.5g} {unit}")

@@ -14,11 +14,15 @@ Rtie   ga  gb 1m
 Vd     da  0  dc 0 ac 0
 Rtied  da  db 1m
 Xseg   ga  gb da db 0 row_segment
++ rsq_tm2={rsq_tm2} ca_tm2={ca_tm2} cf_tm2={cf_tm2} k_wire={k_wire} w_line={w_line}
++ l_seg={l_seg} pitch={pitch} c_pixel={c_pixel}
 
 * ---- resistance -----------------------------------------------------------
 Vr     ra  0  dc 1m
 Vrgnd  rb  0  dc 0
 Xres   ra  rb na nb 0 row_segment
++ rsq_tm2={rsq_tm2} ca_tm2={ca_tm2} cf_tm2={cf_tm2} k_wire={k_wire} w_line={w_line}
++ l_seg={l_seg} pitch={pitch} c_pixel={c_pixel}
 Rna    na  0  1meg
 Rnb    nb  0  1meg
 

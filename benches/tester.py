@@ -3,7 +3,6 @@
 # tester.py   Tester procedure against far-tap widths, one corner
 # ---------------------------------------------------------------------------
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -51,7 +50,7 @@ def ring(folder, header, netlist, code):
     name = f"ring_w{code}"
     deck = far_tap.bench_deck(header, netlist, "core_lumped.sp", {"code": code, **RING})
     (folder / f"{name}.sp").write_text(deck)
-    text = far_tap.ngspice(folder, name, timeout=3600)
+    text = far_tap.ngspice(folder, name)
     period = read_figures(text, ["ring_period_ps"])["ring_period_ps"] * 1e-12
     return period, cpu_seconds(text, name)
 
@@ -115,8 +114,7 @@ def main():
         code, error = worst_error(errors)
         print(f"worst_code = {code}")
         print(f"width_error_pct = {abs(error):.4g}")
-    except (far_tap.SimulationError, WaveformError, ProcedureError,
-            subprocess.TimeoutExpired) as error:
+    except (far_tap.SimulationError, WaveformError, ProcedureError) as error:
         print(f"tester: {error}", file=sys.stderr)
         return 1
 

@@ -1,26 +1,22 @@
 * ---------------------------------------------------------------------------
-* row.sp   Auclane row: bias, delay generator, drivers, lines and taps
+* row.sp   Auclane row: core, row lines and taps
 * ---------------------------------------------------------------------------
-* Reads the tap sizes (tap_wp1 .. tap_wn10) from tap_sizes.sp, which every
-* bench that places a row includes along with row_core.sp.
+* Reads the tap sizes (tap_wp1 .. tap_ln10) from tap_sizes.sp. The line
+* parameters default to the typical line; a bench at another corner passes its own.
+* GPIX1 to GPIX10 are the taps' outputs, each the gate of its pixel's enable switch.
 
 .subckt row VDD VSS GATE_IN W0 W1 W2 W3 W4 W5 TEST_EN RING_OUT
 + GPIX1 GPIX2 GPIX3 GPIX4 GPIX5 GPIX6 GPIX7 GPIX8 GPIX9 GPIX10
++ rsq_tm2=0.011 ca_tm2=3.233e-18 cf_tm2=31.175e-18 k_wire=3 w_line=2e-6 l_seg=1.3e-3
++ pitch=35e-6 c_pixel=2e-15
 
 * ---- core ------------------------------------------------------------------
 XCORE  VDD VSS GATE_IN W0 W1 W2 W3 W4 W5 TEST_EN RING_OUT g0 d0  row_core
 
 * ---- row lines ---------------------------------------------------------------
-XSEG1  g0 g1  d0 d1  VSS  row_segment
-XSEG2  g1 g2  d1 d2  VSS  row_segment
-XSEG3  g2 g3  d2 d3  VSS  row_segment
-XSEG4  g3 g4  d3 d4  VSS  row_segment
-XSEG5  g4 g5  d4 d5  VSS  row_segment
-XSEG6  g5 g6  d5 d6  VSS  row_segment
-XSEG7  g6 g7  d6 d7  VSS  row_segment
-XSEG8  g7 g8  d7 d8  VSS  row_segment
-XSEG9  g8 g9  d8 d9  VSS  row_segment
-XSEG10 g9 g10 d9 d10 VSS  row_segment
+XLINES g0 d0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 VSS row_lines
++ rsq_tm2={rsq_tm2} ca_tm2={ca_tm2} cf_tm2={cf_tm2} k_wire={k_wire} w_line={w_line}
++ l_seg={l_seg} pitch={pitch} c_pixel={c_pixel}
 
 * ---- taps --------------------------------------------------------------------
 XTAP1  VDD VSS g1  d1  GPIX1  tap_rx wp={tap_wp1}  wn={tap_wn1}  lpmos={tap_lp1}  lnmos={tap_ln1}

@@ -2,11 +2,12 @@
 * row_segment.sp   1.3 mm of both shielded TopMetal2 row lines
 * ---------------------------------------------------------------------------
 * G_A/G_B and D_A/D_B are the GATE and GATE_DELAY line ends. Each line is a
-* four-section pi ladder of the kit's Rparasitic and cparasitic. The corner
-* parameters (rsq_tm2, ca_tm2, cf_tm2, k_wire, w_line, l_seg, pitch, c_pixel)
-* come from the sign-off header, with ca_tm2 in F/um^2 and cf_tm2 in F/um.
+* four-section pi ladder of the kit's Rparasitic and cparasitic. The line
+* parameters default to the typical line, with ca_tm2 in F/um^2 and cf_tm2 in F/um.
 
 .subckt row_segment G_A G_B D_A D_B VSS
++ rsq_tm2=0.011 ca_tm2=3.233e-18 cf_tm2=31.175e-18 k_wire=3 w_line=2e-6 l_seg=1.3e-3
++ pitch=35e-6 c_pixel=2e-15
 
 * ---- line figures ---------------------------------------------------------
 * TopMetal2 sidewall coupling from the kit's extraction rules is

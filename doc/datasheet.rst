@@ -90,25 +90,27 @@ reference, the code bank and the delay generator are simulated from their extrac
 their parallel fingers merged, and the slew bias, the drivers, the lines and the taps from their
 schematics with estimated wire loads.
 
-==============================================  ========  =====  =======  ======  =======  ======
-Parameter                                       Limit     tt     ss_cold  ss_hot  ff_cold  ff_hot
-==============================================  ========  =====  =======  ======  =======  ======
-Far-tap width, W = 0 (ps)                       max 300   158.1  241.7    147.9   168.5    120.5
-Far-tap width, W = 63 (ps)                      min 1000  2733   4069     2638    2699     2044
-Leading-edge skew, ten taps (ps)                max 100   19.5   5.8      41.2    3.1      3.6
-Width spread, ten taps, no mismatch (ps)        max 30    0.24   0.27     0.33    0.11     0.23
-Taps gated, both end codes                      10        10     10       10      10       10
-Pulses a GATE_IN period, any tap                1         1      1        1       1        1
-Reference settling after a 10 us ramp (ns)      max 1000  0      0        0       0        0
-Reference start from the held-off state (ns)    max 1000  64.8   36.9     12.1    87.1     61.2
-Far-tap jitter at W = 63, .noise estimate (ps)  max 5     3.58   5.90     3.72    3.29     2.32
-==============================================  ========  =====  =======  ======  =======  ======
+==============================================  ==========  =====  =======  ======  =======  ======
+Parameter                                       Limit       tt     ss_cold  ss_hot  ff_cold  ff_hot
+==============================================  ==========  =====  =======  ======  =======  ======
+Far-tap width, W = 0 (ps)                       max 300     158.1  241.7    147.9   168.5    120.5
+Far-tap width, W = 63 (ps)                      min 1000    2733   4069     2638    2699     2044
+Leading-edge skew, ten taps (ps)                max 100     19.5   5.8      41.2    3.1      3.6
+Width spread, ten taps, no mismatch (ps)        max 30      0.24   0.27     0.33    0.11     0.23
+Taps gated, both end codes                      10          10     10       10      10       10
+Pulses a GATE_IN period, any tap                1           1      1        1       1        1
+Reference settling after a 10 us ramp (ns)      max 1000    0      0        0       0        0
+Reference start from the held-off state (ns)    max 1000    64.8   36.9     12.1    87.1     61.2
+Far-tap jitter at W = 63, .noise estimate (ps)  stretch 5   3.58   5.90     3.72    3.29     2.32
+==============================================  ==========  =====  =======  ======  =======  ======
 
-A settling time of 0 means that the reference was within 1 % of its final value when the ramp
-ended. The start from the held-off state is timed from an operating point in which the
-reference is held at zero current with the supply already up. The project keeps W = 0 between
-120 ps and 250 ps and W = 63 between 1.2 ns and 4.5 ns at every corner. The W = 0 width spreads
-2.06 times over the corners, so the lower bound is met with 0.5 ps to spare at ff_hot.
+The jitter row is a stretch goal of the specification. It is printed by the sign-off and
+gates nothing, and ss_cold is the one corner above it (section 7). A settling time of 0 means
+that the reference was within 1 % of its final value when the ramp ended. The start from the
+held-off state is timed from an operating point in which the reference is held at zero
+current with the supply already up. The project keeps W = 0 between 120 ps and 250 ps and
+W = 63 between 1.2 ns and 4.5 ns at every corner. The W = 0 width spreads 2.06 times over the
+corners, so the lower bound is met with 0.5 ps to spare at ff_hot.
 
 The width spread above is that of the row without mismatch. With mismatch the whole row is run
 in four samples with fixed seeds at tt and four at ss_cold, each at both end codes and at W = 16,
@@ -388,7 +390,201 @@ The pictures are made by ``doc/plot_layout.py`` from the GDS.
 .. image:: layout_code_bank.png
 .. image:: layout_delay_gen.png
 
-14. Limits not met
+14. Integration
+===============
+
+14.1 Netlist
+------------
+
+``make netlist`` writes the whole row to ``build/netlist/auclane_row.spice``, whose top cell is
+``row``. It runs ``make layout`` first and takes the reference, the code bank and the delay
+generator from their extracted and merged layouts (``build/merged/``), and every other block
+from its schematic with estimated wire loads. The file's header lists the view of each block.
+The transistor figures of this datasheet come from these views, so an integrator's deck must
+include this file. ``cir/auclane_row.sp`` includes every block from its schematic and needs no
+layout, but the drawn blocks' schematics carry no wire estimate and give shorter gates
+(section 14.7).
+
+The row's ports are listed below in the order of the subcircuit.
+
+=====================  =========  ==============================================================
+Port                   Direction  Function
+=====================  =========  ==============================================================
+VDD, VSS               supply     core supply and ground
+GATE_IN                input      rising edge starts a gate
+W0 .. W5               input      width code W, W5 the most significant bit
+TEST_EN                input      high selects test mode (section 12), low for gating
+RING_OUT               output     ring output to the test controller
+GPIX1 .. GPIX10        output     tap outputs, each the gate of its own pixel's enable switch
+=====================  =========  ==============================================================
+
+The parameters below describe both row lines and default to the typical line. The sign-off
+passes rsq_tm2 = 0.0145 at ss and 0.0075 at ff, the kit's high and low TopMetal2 sheet
+resistance, and the defaults otherwise.
+
+==========  ==========  ======  ======================================================
+Parameter   Default     Unit    Meaning
+==========  ==========  ======  ======================================================
+rsq_tm2     0.011       ohm/sq  TopMetal2 sheet resistance at 27 C
+ca_tm2      3.233e-18   F/um^2  TopMetal2 area capacitance
+cf_tm2      31.175e-18  F/um    TopMetal2 edge capacitance, each edge
+k_wire      3                   factor on the wire capacitance for neighbouring wires
+w_line      2e-6        m       line width
+l_seg       1.3e-3      m       segment length, one tap a segment
+pitch       35e-6       m       pixel pitch
+c_pixel     2e-15       F       load on each line of every pixel that is not a tap
+==========  ==========  ======  ======================================================
+
+14.2 Simulator set-up
+---------------------
+
+The figures come from ngspice 45 with the kit's OSDI models. The sign-off writes a
+``.spiceinit`` with the lines below and points ngspice at it. ngspice otherwise reads
+``.spiceinit`` from the folder it runs in, and ``examples/.spiceinit`` holds the same lines with
+the kit's model folder added to the source path, so that the model lines need no absolute path.
+
+.. code-block:: text
+
+    set num_threads=1
+    set ng_nomodcheck
+    set norefvalue
+    set numdgt=10
+
+    osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
+    osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
+    osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
+    osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
+
+    setcs sourcepath = ( $sourcepath $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models )
+
+The last line is the example's own. The deck loads the kit's corner libraries and sets the
+options and the temperature. At tt these lines are:
+
+.. code-block:: text
+
+    .lib cornerMOSlv.lib mos_tt
+    .lib cornerMOShv.lib mos_tt
+    .lib cornerRES.lib res_typ
+    .lib cornerCAP.lib cap_typ
+    .lib cornerHBT.lib hbt_typ
+    .lib cornerDIO.lib dio_tt
+    .option method=gear reltol=1e-4 rshunt=1e12
+    .temp 27
+
+The other corners use the sections in the table below. The sign-off also includes
+``sg13g2_bondpad.lib``, which the row does not use, and sets seed=1, which only draws the
+mismatch samples. rshunt holds the operating point at ss_cold and W = 63. The row bench runs
+``tran 2p tstop 0 50p``, and with a 10 ps step limit the widths moved by under 3 ps at tt.
+
+=======  =========  =====  ========  =======  =======  =======
+Corner   VDD (V)    T (C)  MOS, DIO  RES      CAP      HBT
+=======  =========  =====  ========  =======  =======  =======
+tt       1.2        27     tt        typ      typ      typ
+ss_cold  1.08       -20    ss        wcs      wcs      wcs
+ss_hot   1.08       85     ss        wcs      wcs      wcs
+ff_cold  1.32       -20    ff        bcs      bcs      bcs
+ff_hot   1.32       85     ff        bcs      bcs      bcs
+=======  =========  =====  ========  =======  =======  =======
+
+14.3 Inputs and loads
+---------------------
+
+The benches drive and load the row as listed below. Other drives and loads have not been
+simulated.
+
+==============  ==========================================================================
+Pin             Drive or load in the benches
+==============  ==========================================================================
+VDD             ideal supply at the corner's voltage
+GATE_IN         0 to VDD pulse through 50 ohm, 100 ps rise and fall, 25 MHz, half-period high
+W0 .. W5        VSS or VDD through 50 ohm, static during the run
+TEST_EN         VSS through 50 ohm
+RING_OUT        5 fF, the test controller's first flip-flop
+GPIX1..10       a 1 um / 0.13 um sg13_lv_nmos gate (the pixel's enable switch) and 3 fF each
+==============  ==========================================================================
+
+Each GPIX drives one pixel's enable switch. The other pixels of a segment are modelled by
+c_pixel on the row lines and have no gate of their own yet (section 15). GATE_IN must stay high
+and low for at least 10 ns each (section 11).
+
+14.4 Definitions
+----------------
+
+Every timing figure is taken in the second gating period, which starts at GATE_IN's second
+rising edge, so that the row has run for one period. A pulse at a node runs from its first rising
+half-supply crossing in that period to the next falling one, and it counts only if the node
+reaches 90 % of the supply in between. Its width is the time between the two crossings and its
+leading edge is the rising crossing. The skew is the latest leading edge less the earliest and
+the width spread the largest width less the smallest, over the ten taps (GPIX1 to GPIX10).
+The far tap is GPIX10. Each figure is reported at the condition named with it.
+
+14.5 Width against code at tt
+-----------------------------
+
+The table gives the far-tap width in ps at every code at tt. It is ``auclane/typical_curve.csv``,
+which ``make typical-curve`` writes from the model bench (drawn core extracted, the rest
+schematic), and which agrees with the transistors within the model error of section 4. Each row
+holds eight codes, and the column gives the offset from the row's first code.
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+Codes      +0      +1      +2      +3      +4      +5      +6      +7
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+0 to 7     159.6   166.6   173.7   181.1   188.6   196.3   204.3   212.4
+8 to 15    220.7   229.3   238.1   247.2   256.6   266.3   276.3   286.7
+16 to 23   297.4   308.5   319.9   331.8   344.1   356.8   370.0   383.8
+24 to 31   398.0   412.8   428.2   444.3   461.0   478.5   496.7   515.7
+32 to 39   535.6   556.5   578.3   601.2   625.3   650.7   677.4   705.6
+40 to 47   735.4   766.8   800.2   835.7   873.3   913.5   956.4   1002.3
+48 to 55   1051.5  1104.5  1161.6  1223.4  1290.4  1363.3  1443.0  1530.5
+56 to 63   1626.9  1733.7  1852.5  1985.6  2135.6  2306.0  2501.0  2726.3
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+
+14.6 Example deck
+-----------------
+
+``examples/row_tt.sp`` uses only what this section gives. It includes the file of ``make netlist``,
+places the row at tt with the drive and loads of section 14.3 and prints the far tap's width at W = 0,
+W = 16 (the code nearest 300 ps at tt) and W = 63. ``make example`` runs it in plain ngspice from
+its own folder and fails unless each width is within 1 % of the table below. CI runs it after
+``make layout``. The widths come from the row bench at tt with W = 16 as its extra code, drawn core
+extracted (commit cdc168c's netlists).
+
+=====================  ====  ==========
+Example width          W     Width (ps)
+=====================  ====  ==========
+Shortest               0     157.6
+300 ps code at tt      16    293.9
+Longest                63    2732.9
+=====================  ====  ==========
+
+14.7 Views
+----------
+
+The table gives the view behind each figure of this datasheet.
+
+====================================  ===========================================================
+Figures                               View
+====================================  ===========================================================
+Sections 4 to 11, 14.5 and 14.6       reference, code bank and delay generator extracted, the rest
+                                      schematic with estimated wire loads
+Section 12.1, ring and divider        delay generator extracted, test controller in Icarus
+Section 12.1, logic and flow          test controller's RTL in Icarus and the kit's OpenROAD flow
+Section 13                            drawn layouts (GDS), DRC and LVS
+====================================  ===========================================================
+
+The schematic view gives shorter gates, because the drawn blocks' schematics carry no wire
+estimate. The table gives the far tap's width at tt from the row bench, with the drawn core
+extracted and, with ``--schematic``, with every block from its schematic (commit cdc168c, whose
+netlists equal this one's).
+
+=====  ===============  ===============  ==========
+W      Extracted (ps)   Schematic (ps)   Difference
+=====  ===============  ===============  ==========
+0      157.6            138.2            -12.4 %
+63     2732.9           2421.1           -11.4 %
+=====  ===============  ===============  ==========
+
+15. Limits not met
 ==================
 
 The rows below are not met by this design. Each is listed in signoff/pending with its reason,
@@ -397,7 +593,7 @@ and the figures are from the runs named in the sections above.
 ==========================================  ======================  ================================
 Row                                         Limit                   Best figure
 ==========================================  ======================  ================================
-Far-tap jitter, .noise estimate (stretch)   5 ps rms                5.6 ps at tt, 9.1 ps at ss_cold
+Far-tap jitter, .noise estimate (stretch)   5 ps rms                5.90 ps at ss_cold
 Leading-edge skew, design target            60 ps                   74.8 ps at ss_cold
 GATE_IN high margin at 10 ns, W = 63        0 ps                    -124 ps at ss_cold
 Delay-law ratios within 5 % of tt           5 %                     +5.2 % and +5.5 % at ff_cold

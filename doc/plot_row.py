@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot_row.py   Tap output plot from a row bench run folder
+# plot_row.py   Tap outputs of one row run
 # ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -39,7 +39,15 @@ def main(folder, output, vdd):
     figure.savefig(output, dpi=80)
 
 
+def supply(folder):
+    """The run's supply from its deck's .param vdd line."""
+    for line in (Path(folder) / "run.sp").read_text().splitlines():
+        if line.startswith(".param vdd="):
+            return float(line.split("=", 1)[1])
+    raise SystemExit(f"plot_row: {folder}/run.sp sets no vdd")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_row.py RUN_FOLDER OUTPUT.png VDD")
-    main(sys.argv[1], sys.argv[2], float(sys.argv[3]))
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_row.py RUN_FOLDER OUTPUT.png")
+    main(sys.argv[1], sys.argv[2], supply(sys.argv[1]))

@@ -17,13 +17,20 @@ high_margin_ps = 13849.6
 pulses_min = 1
 pulses_max = 1
 """
+RUN_SP = """* run at tt, 1.2 V, 27 C
+.temp 27
+.param vdd=1.2
+.param fgate=25000000.0
+.param c_pixel=2e-15
+"""
 
 
-def make_run(root, post=POST, run="pixel_load_ff = 2\npower_mw = 1.5829\n"):
+def make_run(root, post=POST, run="pixel_load_ff = 2\npower_mw = 1.5829\n", deck=RUN_SP):
     folder = root / "spec/row/tt_fgate_25e6"
     folder.mkdir(parents=True)
     (folder / "post.log").write_text(post)
     (folder / "run.log").write_text(run)
+    (folder / "run.sp").write_text(deck)
     return folder
 
 
@@ -34,6 +41,13 @@ def test_prints_every_figure(tmp_path, capsys):
     assert "3742.8 ps" in out
     assert "1.5829 mW" in out
     assert "extra code" not in out
+    assert out.splitlines()[0] == ("Whole row at tt, 1.2 V, 27 C, gating at 25 MHz, "
+                                   "2 fF a pixel on the row lines")
+
+
+def test_run_without_its_condition_fails(tmp_path):
+    make_run(tmp_path, deck=RUN_SP.replace(".param fgate=25000000.0\n", ""))
+    assert row_report.main(["row_report.py", str(tmp_path)]) == 1
 
 
 def test_extra_code_printed_when_present(tmp_path, capsys):

@@ -194,6 +194,11 @@ run the model bench, the tester bench and the model's typical width-code curve f
 (`auclane/typical_curve.csv`). `make logic`, `make flow` and `make ring_cosim` run the test
 controller's Icarus benches, its OpenROAD flow and its co-simulation with the transistor ring
 at tt.
+`make netlist` writes the whole row in one file (`build/netlist/auclane_row.spice`, the drawn
+blocks extracted, the rest schematic) for an integrator's own deck, and `make example` runs
+`examples/row_tt.sp` on it in plain ngspice and fails unless its far-tap widths are within 1 %
+of the datasheet's (datasheet section 14, which gives the ports, parameters, kit set-up and
+definitions). CI runs `make example`.
 `make signoff` runs the whole sign-off. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -201,7 +206,8 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 | Folder | Contents |
 |---|---|
-| `cir/` | one block a file, `tap_sizes.sp` with the ten receiver sizes, `row_core.sp` (bias, delay generator and drivers) and the top level `row.sp` |
+| `cir/` | one block a file, `tap_sizes.sp` with the ten receiver sizes, `row_core.sp` (bias, delay generator and drivers), `row_lines.sp` (both lines), the top level `row.sp`, and `auclane_row.sp`, which includes every block's schematic |
+| `examples/` | `row_tt.sp`, the integration section's example deck, with its `.spiceinit` |
 | `layout/` | `core.py`, the klayout.db script that draws bias_ref, code_bank and delay_gen, and `merge_extracted.py`, which merges the parallel fingers of their extracted netlists |
 | `benches/` | ngspice decks, the row bench's post-processing, the command benches and the crossing conditions |
 | `auclane/` | the model, the tester procedure with the model's typical curve, and the measurement scripts that turn waveforms and reports into figures |

@@ -14,15 +14,18 @@ sys.path.insert(0, str(ROOT))
 from auclane.mismatch_shares import (ShareError, sample_deviation, summary,  # noqa: E402
                                      without_mismatch)
 
-# The pixel switch in the far-tap circuit counts with the tap that drives it.
+# The drawn blocks run from their merged extracted netlists, so those are patched. The
+# pixel switch in the far-tap circuit counts with the tap that drives it.
 BLOCKS = {
-    "bias_ref":   ["cir/bias_ref.sp"],
-    "code_bank":  ["cir/code_bank.sp"],
-    "delay_gen":  ["cir/delay_gen.sp", "cir/delay_cell.sp"],
+    "bias_ref":   ["build/merged/bias_ref.spice"],
+    "code_bank":  ["build/merged/code_bank.spice"],
+    "delay_gen":  ["build/merged/delay_gen.spice"],
     "slew_bias":  ["cir/slew_bias.sp"],
     "row_driver": ["cir/row_driver.sp"],
-    "tap_rx":     ["cir/tap_rx.sp", "benches/far_tap.py"],
+    "tap_rx":     ["cir/tap_rx.sp", "benches/far_tap.sp"],
 }
+# the sign-off reads each drawn block's layout and its merged netlist
+DRAWN = (Path("build/gds"), Path("build/merged"))
 TEMPS = (-20, 85)
 VDD = 1.08
 SKIPPED = {".git", "build", "spec", "__pycache__", ".pytest_cache"}
@@ -33,7 +36,12 @@ def make_copy(folder, block):
     """A copy of the project in which only BLOCK keeps its mismatch ('all' keeps every block)."""
     if folder.exists():
         shutil.rmtree(folder)
+    missing = [str(path) for path in DRAWN if not (ROOT / path).is_dir()]
+    if missing:
+        raise ShareError(f"no {', '.join(missing)} in the project; run make layout first")
     shutil.copytree(ROOT, folder, ignore=lambda _, names: [n for n in names if n in SKIPPED])
+    for path in DRAWN:
+        shutil.copytree(ROOT / path, folder / path)
     for name, files in BLOCKS.items():
         if name == block or block == "all":
             continue

@@ -85,7 +85,7 @@ At 50 MHz the input timing of section 11 applies.
 =============================
 
 The table gives the far-tap figures at the five corners. They come from the sign-off run of
-``signoff/auclane.toml`` by ``.ci/run`` in a clean clone of commit b81da9b on 2026-12-21. The
+``signoff/auclane.toml`` by ``.ci/run`` in a clean clone of commit ec93d9e on 2026-12-21. The
 reference, the code bank and the delay generator are simulated from their extracted layouts with
 their parallel fingers merged, and the slew bias, the drivers, the lines and the taps from their
 schematics with estimated wire loads.
@@ -93,15 +93,15 @@ schematics with estimated wire loads.
 ==============================================  ==========  =====  =======  ======  =======  ======
 Parameter                                       Limit       tt     ss_cold  ss_hot  ff_cold  ff_hot
 ==============================================  ==========  =====  =======  ======  =======  ======
-Far-tap width, W = 0 (ps)                       max 300     158.1  241.7    147.9   168.5    120.5
-Far-tap width, W = 63 (ps)                      min 1000    2733   4069     2638    2699     2044
-Leading-edge skew, ten taps (ps)                max 100     19.5   5.8      41.2    3.1      3.6
-Width spread, ten taps, no mismatch (ps)        max 30      0.24   0.27     0.33    0.11     0.23
+Far-tap width, W = 0 (ps)                       max 300     157.6  241.6    148.0   168.5    120.5
+Far-tap width, W = 63 (ps)                      min 1000    2733   4068     2639    2699     2043
+Leading-edge skew, ten taps (ps)                max 100     25.5   10.4     49.5    1.4      3.2
+Width spread, ten taps, no mismatch (ps)        max 30      0.21   0.42     0.44    0.07     0.24
 Taps gated, both end codes                      10          10     10       10      10       10
 Pulses a GATE_IN period, any tap                1           1      1        1       1        1
 Reference settling after a 10 us ramp (ns)      max 1000    0      0        0       0        0
 Reference start from the held-off state (ns)    max 1000    64.8   36.9     12.1    87.1     61.2
-Far-tap jitter at W = 63, .noise estimate (ps)  stretch 5   3.58   5.90     3.72    3.29     2.32
+Far-tap jitter at W = 63, .noise estimate (ps)  stretch 5   4.16   6.59     4.41    3.75     2.78
 ==============================================  ==========  =====  =======  ======  =======  ======
 
 The jitter row is a stretch goal of the specification. It is printed by the sign-off and
@@ -109,8 +109,8 @@ gates nothing, and ss_cold is the one corner above it (section 7). A settling ti
 that the reference was within 1 % of its final value when the ramp ended. The start from the
 held-off state is timed from an operating point in which the reference is held at zero
 current with the supply already up. The project keeps W = 0 between 120 ps and 250 ps and
-W = 63 between 1.2 ns and 4.5 ns at every corner. The W = 0 width spreads 2.06 times over the
-corners, so the lower bound is met with 0.5 ps to spare at ff_hot.
+W = 63 between 1.2 ns and 4.5 ns at every corner. The W = 0 width spreads 2.01 times over the
+corners, and the lower bound is met with 0.5 ps to spare at ff_hot.
 
 The width spread above is that of the row without mismatch. With mismatch the whole row is run
 in four samples with fixed seeds at tt and four at ss_cold, each at both end codes and at W = 16,
@@ -122,32 +122,30 @@ sign-off run.
 ============================================  ========  =====  =======  ======  =======  ======
 Parameter, under mismatch                     Limit     tt     ss_cold  ss_hot  ff_cold  ff_hot
 ============================================  ========  =====  =======  ======  =======  ======
-Width spread, ten taps, W = 0 and 63 (ps)     max 30    10.9   18.5
-Width spread, ten taps, W = 16 (ps)           max 30    11.1   18.5
+Width spread, ten taps, W = 0 and 63 (ps)     max 30    10.2   16.9
+Width spread, ten taps, W = 16 (ps)           max 30    10.2   16.5
 Taps gated at W = 0, 16 and 63                10        10     10
-Receiver pair's width sigma (ps)              max 4     2.70   3.86     4.19    1.71     1.81
+Receiver pair's width sigma (ps)              max 4     2.55   3.48     3.99    1.62     1.76
 ============================================  ========  =====  =======  ======  =======  ======
 
-The pair's sigma of 4.19 ps at ss_hot exceeds the project's 4 ps in one of the two samples
-(3.53 ps in the other). The slew bias sets the line's slope at the slow corners to about half
-the typical one (0.78 V/ns at tap 1 at ss_hot against 1.26 V/ns at tt), which weighs the pair's
-threshold difference twice as much.
+The pair's sigma meets the project's 4 ps at every corner, with 3.99 ps at ss_hot in one of
+the two samples (3.25 ps in the other). The slew bias sets the line's slope at the slow corners
+to about half the typical one (0.72 V/ns at tap 1 at ss_hot), which weighs the pair's threshold
+difference twice as much, so ss_hot keeps little margin (doc/notes/rx-pair-sigma-slow-edge.md).
 
 The model and the tester procedure are compared with the transistors at W = 0, the 300 ps code
 (W = 16) and W = 63 on the lumped far-tap circuit (ten segments and the far tap). The table below
 gives their worst errors at each corner. The model's widths are model figures, the tester's are
 predictions of the procedure, and the transistor widths come from the same runs with the drawn
 core extracted and the rest schematic (``model`` and ``tester`` benches in the same clean-clone
-sign-off run, except the model, which failed at ss_cold and ss_hot because its receiver deck
-still held a 50 ps gap, and was rerun at the five corners with gaps from 115 ps on the same
-netlists).
+sign-off run).
 
 ===========================================  ======  =====  =======  ======  =======  ======
 Parameter                                    Limit   tt     ss_cold  ss_hot  ff_cold  ff_hot
 ===========================================  ======  =====  =======  ======  =======  ======
-Far-tap width, W = 16, transistors (ps)      none    294.1  445.7    273.8   310.4    224.3
-Model width error, worst of three codes (%)  max 10  1.36   2.35     1.81    1.66     1.17
-Tester prediction error, worst code (%)      max 15  5.0    2.6      8.0     3.1      5.9
+Far-tap width, W = 16, transistors (ps)      none    293.6  445.7    273.4   310.5    224.2
+Model width error, worst of three codes (%)  max 10  1.16   2.40     1.94    1.69     1.13
+Tester prediction error, worst code (%)      max 15  5.1    2.6      8.1     3.2      5.7
 ===========================================  ======  =====  =======  ======  =======  ======
 
 5. Width against code
@@ -188,7 +186,7 @@ corner.
 
 The plot shows taps 1, 5 and 10 at W = 0 and W = 63 at tt, one period after steady state. It was
 made by ``doc/plot_row.py`` from the tt run folder of the row bench in the sign-off run of commit
-b81da9b (drawn core extracted, the rest schematic). The three taps lie on top of each other. GPIX
+ec93d9e (drawn core extracted, the rest schematic). The three taps lie on top of each other. GPIX
 is the pass gate's output, so it rises to about 1.15 V, then rises 0.13 V above the supply for
 about 20 ps as GATE_DELAY's edge couples through the pass device, before it falls
 (``doc/notes/rx-pass-gate-overshoot.md``). The width and the edges at half supply are not affected.
@@ -200,17 +198,19 @@ about 20 ps as GATE_DELAY's edge couples through the pass device, before it fall
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter
 is an estimate. The jitter bench takes each stage's output noise from .noise at its crossing and
-divides it by the stage's slope there. At W = 63 the estimate is 3.58 ps rms at tt and 2.32 to
-5.90 ps over the corners (section 4), over the 5 ps stretch goal at ss_cold only. The single
+divides it by the stage's slope there, each stage timed at half supply. At W = 63 the estimate
+is 4.16 ps rms at tt and 2.78 to 6.59 ps over the corners (section 4), over the 5 ps stretch goal
+at ss_cold only. The bench places the far tap's own receiver and the generator's branch_bias
+(doc/notes/jitter-receiver-copy.md). The single
 starved cell a branch dominates at W = 63, because its slow edge integrates the starving
 devices' current noise. The model bench
-estimates the short codes from the same .noise contributions: 0.60 ps at W = 0 and 0.74 ps at
+estimates the short codes from the same .noise contributions: 0.61 ps at W = 0 and 0.75 ps at
 W = 16 at tt.
 
 8. Power
 ========
 
-The row draws 2.35 mW at tt, 1.2 V, with 25 MHz gating at W = 0 and W = 63 (row bench, same
+The row draws 2.38 mW at tt, 1.2 V, with 25 MHz gating at W = 0 and W = 63 (row bench, same
 sign-off run), against the limit of 4 mW. The slew legs, which set the drivers' faster rise,
 took 0.59 mW of it in the driver's design run at tt.
 
@@ -219,40 +219,45 @@ took 0.59 mW of it in the driver's design run at tt.
 
 The width at the 300 ps code under mismatch is taken at tt and 1.08 V at both temperature ends,
 in 40 samples each, against the mismatch-free run at the same condition (before trim). The
-table lists the results of the sign-off run of commit b81da9b (drawn core extracted).
+table lists the results of the sign-off run of commit ec93d9e (drawn core extracted).
 
 =====================  ======  ========================  =========  ===========
 Condition              Code    Mismatch-free width (ps)  Sigma (%)  Range (%)
 =====================  ======  ========================  =========  ===========
--20 C, 1.08 V          12      303.9                     5.5        -8.9, +15.4
-85 C, 1.08 V           23      297.0                     4.6        -9.2, +10.0
+-20 C, 1.08 V          12      303.8                     5.6        -8.5, +15.5
+85 C, 1.08 V           23      297.0                     4.6        -9.0, +10.0
 =====================  ======  ========================  =========  ===========
 
 Every sample started on the 10 us supply ramp. The limit is 25 %.
 
 The whole row was also run with mismatch in four samples at tt and four at ss_cold, each at
 W = 0, at W = 16 (the code nearest 300 ps at tt) and at W = 63, in the sign-off run of section 4.
-The tap-to-tap width spread, worst of W = 0 and W = 63, was 9.9, 9.8, 10.9 and 8.3 ps in
-samples 1 to 4 at tt, and 17.5, 18.5, 17.5 and 15.4 ps at ss_cold. At W = 16 the spread was
-9.7, 9.6, 11.1 and 7.7 ps at tt and 17.1, 18.5, 17.2 and 15.2 ps at ss_cold, so the 30 ps limit
+The tap-to-tap width spread, worst of W = 0 and W = 63, was 9.0, 9.2, 10.2 and 7.7 ps in
+samples 1 to 4 at tt, and 15.4, 16.9, 16.4 and 13.5 ps at ss_cold. At W = 16 the spread was
+8.8, 9.0, 10.2 and 7.1 ps at tt and 15.2, 16.5, 16.3 and 13.3 ps at ss_cold, so the 30 ps limit
 is met in every sample. Every tap gated at all three codes in each sample.
 
-The receiver pair sets the spread. Its sigma, from the pair deck of section 4, is 2.2 ps to
-2.7 ps at tt and 3.7 ps to 3.9 ps at ss_cold. The whole-row spreads above are 3.1 to 4.4 times
-the larger tt sigma and 4.0 to 5.0 times the ss_cold one, where the range of ten draws from one
+The receiver pair sets the spread. Its sigma, from the pair deck of section 4, is 2.1 ps to
+2.6 ps at tt and 3.4 ps to 3.5 ps at ss_cold. The whole-row spreads above are 3.0 to 4.0 times
+the larger tt sigma and 3.9 to 4.9 times the ss_cold one, where the range of ten draws from one
 distribution is about 3.1 sigma on average and 4.5 sigma in one die of twenty; the whole row
 adds the drivers' and lines' share. The receiver's own width offset on two
-ramps without mismatch is +1.3 ps at tt and -2.3 ps to +2.5 ps over the corners.
+ramps without mismatch is within 1.3 ps at tt and 2.5 ps over the corners (``rx_offset``, the
+largest magnitude of the four receivers).
 
 10. Receiver input and pixel load
 =================================
 
-Each tap receiver loads its line with 48.7 fF at tt (``tap_cin`` deck, 100 MHz, input low, a
-design run on commit b81da9b; 49.7 fF with the earlier receiver, which the lumped far-tap
-circuit still uses for taps 1 to 9), because its line inverters are sized for threshold matching. The drawn taps are counted in the row. The remaining pixels
+Each tap receiver loads its line with 51.8 fF at tap 1 and 55.6 fF at tap 10 at tt (``tap_cin``
+deck, 100 MHz, input low, a design run on the receiver of commit cdc168c), because its line
+inverters are sized for threshold matching. The lumped far-tap circuit loads taps 1 to 9 with
+these figures, interpolated by the NMOS width. The drawn taps are counted in the row. The remaining pixels
 are modelled as 2 fF each. In the sign-off run a row in which every pixel carries a full
-receiver (50 fF) gated every tap at tt with 306 ps of skew and 0.57 ps of width spread (no
-mismatch), against 48.1 ps with the earlier 0.55 V/ns edge. Such a load is not supported.
+receiver (50 fF) gated every tap at tt with 314 ps of skew and 0.66 ps of width spread (no
+mismatch), against 48.1 ps with the earlier 0.55 V/ns edge. Such a load is not supported. Each
+tap drives one pixel's enable switch (section 14.3). A local gate line that carries a tap's gate
+to the 37 pixels of its segment has not been built: two attempts to drive its 0.35 pF lost the
+W = 0 gate (section 15).
 
 11. Input timing
 ================
@@ -262,7 +267,7 @@ gate has ended, and low until both lines have fallen. The limits below are check
 ``gate_high_margin`` and ``gate_min_times_taps`` of the sign-off configuration, which run the
 whole row (drawn core extracted, the rest schematic) with GATE_IN high and low for 10 ns each
 (50 MHz) at the five corners. Every tap gates at every corner, and the last tap's gate ends at
-least 2734 ps before GATE_IN falls (ss_cold, W = 63 of 4172 ps at 50 MHz). With a shorter high
+least 2732 ps before GATE_IN falls (ss_cold, W = 63 of 4172 ps at 50 MHz). With a shorter high
 time the gate would end on GATE's own falling edge, which the taps do not compensate: a 1 ns
 high time gave 762 ps at tap 1 and 1211 ps at tap 10 at tt in a review run. GATE_IN must
 therefore stay high for at least the gate plus 0.5 ns.
@@ -329,33 +334,33 @@ an 80 um core, with a 10 ns clock (the shortest ring period, 12.9 ns at ff_hot, 
 
 The tester reads the DIV_OUT frequency at W = 62 and at W = 63 and turns each into a ring period,
 T = 1 / (64 f). The period step T63 - T62 is free of the loop's own delay and of the cells'
-intrinsic delay, so its ratio s to the typical step (1770.3 ps) gives the speed of the starved
+intrinsic delay, so its ratio s to the typical step (1005.5 ps) gives the speed of the starved
 cells on the die. The width at every code is then predicted from the model's typical
 width-code curve (auclane/typical_curve.csv, made by ``make typical-curve``)::
 
-    width(W) = s curve(W) + 5.5 ps,   s = (T63 - T62) / 1770.3 ps
+    width(W) = s curve(W) + 5.5 ps,   s = (T63 - T62) / 1005.5 ps
 
 The procedure (auclane/tester.py) uses nothing that depends on the corner and never extrapolates
 the ring's local slope. It rejects a frequency that is not a positive finite number, a W = 63
-reading that is not below the W = 62 reading, a ratio T63 / (T63 - T62) outside 9 to 12.5 (10.5
-to 10.7 at the corners) and a scale outside 0.5 to 2. The table gives its errors against the
+reading that is not below the W = 62 reading, a ratio T63 / (T63 - T62) outside 12 to 16.5 (14.1
+to 14.6 at the corners) and a scale outside 0.5 to 2. The table gives its errors against the
 lumped far-tap circuit at the five corners (``tester`` bench, sign-off run of section 4).
 
 =========  =======  ===========  ===========  ===========
-Corner     Scale    W = 0        W = 15       W = 63
+Corner     Scale    W = 0        W = 16       W = 63
 =========  =======  ===========  ===========  ===========
-tt         1.0003   +3.1 %       +2.3 %       -0.5 %
-ss_cold    1.4598   -2.8 %       -2.3 %       -3.9 %
-ss_hot     0.9687   -13.95 %     -6.7 %       -1.8 %
-ff_cold    0.9824   +12.9 %      +4.6 %       +1.1 %
-ff_hot     0.7472   +7.1 %       +3.5 %       +1.3 %
+tt         1.0020   +5.1 %       +3.4 %       +0.1 %
+ss_cold    1.4517   -1.9 %       -1.9 %       -2.6 %
+ss_hot     0.9675   +8.1 %       +7.2 %       +0.2 %
+ff_cold    0.9925   -2.7 %       -3.2 %       +0.5 %
+ff_hot     0.7643   +5.7 %       +3.8 %       +2.2 %
 =========  =======  ===========  ===========  ===========
 
-The short codes carry most of the error. About 59 ps of the typical W = 0 width is made in the
-drivers, the lines and the tap by unstarved gate delay, which follows neither the starved current
-nor the ring. The rings at ss_hot and ff_cold run within 0.2 % of each other while their W = 0
-widths differ by 29 %, so no procedure that reads only the two ring frequencies can do better
-than about 13 % at both. The 5.5 ps offset was chosen to split the error between those two
+The short codes carry most of the error, because part of the W = 0 width is made in the
+drivers, the lines and the tap by unstarved gate delay, which follows neither the starved
+current nor the ring. The rings at ss_hot and ff_cold run within 0.5 % of each other while their
+W = 0 widths differ by 14 %, so no procedure that reads only the two ring frequencies can do
+better than about 7 % at both. The 5.5 ps offset was chosen to split the error between those two
 corners on earlier runs of the same ring and far-tap circuits, so the tester row is not an
 independent test of it. The procedure has not been run under mismatch or at the crossing
 conditions. The tester bench times the settled ring and converts its period to a DIV_OUT
@@ -377,12 +382,13 @@ are not drawn.
 Block      Size (um)     Area (um^2)  DRC errors  LVS
 =========  ============  ===========  ==========  =====
 bias_ref   74.5 x 37.2   2771         0           match
-code_bank  56.2 x 171.7  9658         0           match
+code_bank  73.4 x 153.9  11289        0           match
 delay_gen  99.8 x 118.7  11842        0           match
 =========  ============  ===========  ==========  =====
 
 bias_ref's 1:4 NMOS pair and its PMOS mirror are common-centroid rows with dummies at both ends.
-The bank's 165 mirror units form one 11 by 15 common-centroid array inside a ring of dummies.
+The bank's 188 mirror units and 7 filling dummies form one 13 by 15 common-centroid array
+inside a ring of dummies.
 delay_gen is one branch drawn once and placed twice, mirrored about the block's vertical axis.
 The pictures are made by ``doc/plot_layout.py`` from the GDS.
 
@@ -591,16 +597,19 @@ The rows below are not met by this design. Each is listed in signoff/pending wit
 and the figures are from the runs named in the sections above.
 
 ==========================================  ======================  ================================
-Row                                         Limit                   Best figure
+Row                                         Limit                   Figure
 ==========================================  ======================  ================================
-Far-tap jitter, .noise estimate (stretch)   5 ps rms                5.90 ps at ss_cold
-Leading-edge skew, design target            60 ps                   74.8 ps at ss_cold
-GATE_IN high margin at 10 ns, W = 63        0 ps                    -124 ps at ss_cold
-Delay-law ratios within 5 % of tt           5 %                     +5.2 % and +5.5 % at ff_cold
-Tap threshold split                         40 mV to 100 mV         32.3 mV at ss_cold
-Every pixel at the receiver's input         skew of 100 ps          370 ps at ff, 1.08 V, 85 C
+Far-tap jitter, .noise estimate (stretch)   5 ps rms                6.59 ps at ss_cold
+Slope at tap 1 against tap 10 (own)         3 %                     34.5 % at ff_hot, 3.6 % at best
+Tap threshold split (own)                   40 mV to 100 mV         183 mV at ff_hot
+Delay-law ratio at W = 0 (own)              5 % of tt               +6.6 % at ss_cold
+Delay-law ratio at W = 16 (own)             5 % of tt               +5.5 % at ss_cold
+Every pixel at the receiver's input         skew of 100 ps          314 ps at tt
+Local gate line for each segment            every pixel gated       not built
 ==========================================  ======================  ================================
 
-In the runs named above, every binding row of the specification is met at every corner. The bias headroom row of the delay
-generator's fast branch (about 47 mV to spare at ss_cold with the reference 60 % high, against
-a 100 mV budget) has not been built.
+In the runs named above, every binding row of the specification is met at every corner at the
+ten taps. The specification's promise at every pixel is not yet met, because only the pixel at
+each tap is gated (section 10). The bias headroom row of the delay generator's fast branch
+(about 47 mV to spare at ss_cold with the reference 60 % high, against a 100 mV budget) has not
+been built.

@@ -462,7 +462,8 @@ The fourth review ran the row on conditions and dies that its rows did not hold 
 R47). After the receiver, the driver and the bank were reworked, one reviewer with no part in
 the design read the change against the specification, worked its sequences and corners by
 hand and in short decks on the receiver then under development, and reported the cases R48
-to R53. R41, R42 and R47 are for the local gate lines and the integration section.
+to R53. R41, R42 and R47 were taken up next: R42 and R47 are covered, and R41's local gate lines
+are not built after two recorded attempts.
 
 .. list-table::
    :header-rows: 1
@@ -488,6 +489,42 @@ to R53. R41, R42 and R47 are for the local gate lines and the integration sectio
      - The driver's rise current raised 2.7 times (1.48 V/ns at tap 10 at tt), with the
        threshold split fitted to the faster edge.
      - Stretch row ``slope_far`` and the slopes printed by the pair deck.
+   * - R41
+     - Only the ten taps are gated. The 360 pixels between them have no defined gate, and the
+       receiver's 50 fF input cannot sit at every pixel (306 ps to 314 ps of skew at tt).
+     - serious
+     - Not built. A local gate line a segment (37 pixel enables, about 0.35 pF on 1 um
+       Metal3) was tried in two recorded attempts: buffers after the combining stage and a
+       pass gate scaled to drive the line both lose the W = 0 gate, because a 120 ps to 250 ps
+       pulse does not cross a stage whose edges take 70 ps to 80 ps. The next attempt carries
+       both edges on two local lines and forms the gate in each pixel.
+     - signoff/pending ``local_gate_line``; notes ``rx-output-stage-line-drive.md`` and
+       ``rx-output-stage-edges-not-pulses.md``. The rows ``pixel_rx_*`` stay as the stress
+       case of a receiver at every pixel.
+   * - R42
+     - Benches copy device sizes of cir/, the delay law names a literal 300 ps code, two
+       records rest on old netlists, the main job's heading names a folder, and benches carry
+       wall-clock time-outs.
+     - minor
+     - jitter.sp and gate_delay.sp instantiate slew_bias, row_driver, row_lines, tap_rx and
+       branch_bias (bank_ratio.sp held no copy); delay_law.sp reads CODE_300 from a generated
+       include and loads its lines with row_lines and ten tap_rx; the time-outs are gone; the
+       main job heads its table with the corner, supply, temperature, gating rate and pixel
+       load and plots the taps beside its log.
+     - tests/test_bench_runs.py (a failed or killed run fails), tests/test_row_report.py; the
+       crossing record is rerun on commit ec93d9e (doc/crossings.rst) and the share record on
+       ec93d9e with the share script mended for the drawn blocks (doc/mismatch_shares.rst). bias_current.sp still copies two diodes (code_bank's input
+       diode is not its own subcircuit).
+   * - R47
+     - An integrator's deck from the documents alone missed the datasheet by 8 % to 11 %,
+       and the documents gave no include, kit set-up, loads or definitions.
+     - moderate
+     - The row's line parameters are its own with typical defaults; ``make netlist`` writes
+       the row with the drawn blocks extracted; datasheet section 14 gives ports, parameters,
+       kit lines, .spiceinit, options, loads, definitions, the width-code table and the views;
+       the schematic view is 12.4 % short at W = 0 and 11.4 % at W = 63 at tt.
+     - ``make example`` in CI: examples/row_tt.sp within 1 % of the datasheet's far-tap widths
+       at W = 0, 16 and 63 (tests/test_example_check.py for the checker).
    * - R43
      - A split of lag times slope over-compensates.
      - serious

@@ -34,7 +34,7 @@ Every bias current comes from one reference. The blocks are hand-written SPICE s
 ## 2. Results
 
 The table gives the row's figures from the `signoff run signoff/auclane.toml` of `.ci/run` in a
-clean clone of commit b81da9b on 2026-12-21, at each of the five locked corners. The reference,
+clean clone of commit ec93d9e on 2026-12-21, at each of the five locked corners. The reference,
 the code bank and the delay generator are simulated from their drawn layouts (`layout/core.py`),
 as Magic extracts them with their parallel fingers merged (section 2.1). The slew bias, the
 drivers, the lines and the taps are schematics with estimated wire loads. The limits are the
@@ -42,26 +42,26 @@ specification's, and rows marked own are the project's.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Far-tap width, W = 0 (ps) | at most 300 (own, 120 to 250) | 158.1 | 241.7 | 147.9 | 168.5 | 120.5 |
-| Far-tap width, W = 63 (ps) | at least 1000 (own, 1200 to 4500) | 2733 | 4069 | 2638 | 2699 | 2044 |
-| Leading-edge skew, 10 taps (ps) | at most 100 | 19.5 | 5.8 | 41.2 | 3.1 | 3.6 |
-| Width spread, 10 taps, no mismatch (ps) | at most 30 | 0.24 | 0.27 | 0.33 | 0.11 | 0.23 |
-| Width spread, 10 taps, mismatch, W = 0 and 63, worst of 4 samples (ps) | own, at most 30 | 10.9 | 18.5 | | | |
-| Width spread, 10 taps, mismatch, W = 16, worst of 4 samples (ps) | own, at most 30 | 11.1 | 18.5 | | | |
-| Receiver pair's width sigma, 40 pairs a size, worse of 2 samples (ps) | own, at most 4 | 2.70 | 3.86 | 4.19 | 1.71 | 1.81 |
-| Receiver's own width offset, two-ramp deck (ps) | own, within 5 | +1.3 | -1.6 | -2.3 | +2.1 | +2.5 |
+| Far-tap width, W = 0 (ps) | at most 300 (own, 120 to 250) | 157.6 | 241.6 | 148.0 | 168.5 | 120.5 |
+| Far-tap width, W = 63 (ps) | at least 1000 (own, 1200 to 4500) | 2733 | 4068 | 2639 | 2699 | 2043 |
+| Leading-edge skew, 10 taps (ps) | at most 100 | 25.5 | 10.4 | 49.5 | 1.4 | 3.2 |
+| Width spread, 10 taps, no mismatch (ps) | at most 30 | 0.21 | 0.42 | 0.44 | 0.07 | 0.24 |
+| Width spread, 10 taps, mismatch, W = 0 and 63, worst of 4 samples (ps) | own, at most 30 | 10.2 | 16.9 | | | |
+| Width spread, 10 taps, mismatch, W = 16, worst of 4 samples (ps) | own, at most 30 | 10.2 | 16.5 | | | |
+| Receiver pair's width sigma, 40 pairs a size, worse of 2 samples (ps) | own, at most 4 | 2.55 | 3.48 | 3.99 | 1.62 | 1.76 |
+| Receiver's own width offset, two-ramp deck (ps) | own, within 5 | +1.3 | -1.6 | -1.8 | +2.1 | +2.5 |
 | Pulses a GATE_IN period at any tap | own, exactly 1 | 1 | 1 | 1 | 1 | 1 |
 | Taps gated, fewest of both codes | 10 | 10 | 10 | 10 | 10 | 10 |
-| GATE line slope at tap 10 (V/ns) | none | 1.85 | 0.77 | 0.99 | 3.70 | 3.63 |
-| Slope at tap 1 against tap 10, each about its switching point (%) | own, at most 3 | 32.2 | 2.4 | 20.8 | 33.9 | 13.4 |
+| GATE line slope at tap 10 (V/ns) | none | 1.79 | 0.74 | 0.96 | 3.53 | 3.46 |
+| Slope at tap 1 against tap 10, each about its switching point (%) | own, at most 3 | 31.8 | 3.6 | 24.2 | 30.0 | 34.5 |
 | Reference settling after the ramp (ns) | at most 1000 | 0 | 0 | 0 | 0 | 0 |
 | Reference start from the held-off state (ns) | own, at most 1000 | 64.8 | 36.9 | 12.1 | 87.1 | 61.2 |
-| Last tap's pulse end before GATE_IN falls, 10 ns high and low (ps) | own, at least 0 | 5283 | 2734 | 4470 | 5820 | 6549 |
-| Delay-law ratio at W = 0, within 5 % of tt | own, 0.1510 to 0.1669 | 0.1591 | 0.1694 | 0.1572 | 0.1682 | 0.1568 |
-| Delay-law ratio at W = 17, within 5 % of tt | own, 0.2900 to 0.3206 | 0.3053 | 0.3216 | 0.2993 | 0.3214 | 0.3020 |
+| Last tap's pulse end before GATE_IN falls, 10 ns high and low (ps) | own, at least 0 | 5273 | 2732 | 4458 | 5816 | 6540 |
+| Delay-law ratio at W = 0, within 5 % of tt | own, 0.1510 to 0.1669 | 0.1589 | 0.1694 | 0.1572 | 0.1682 | 0.1568 |
+| Delay-law ratio at W = 16, within 5 % of tt | own, 0.2797 to 0.3091 | 0.2941 | 0.3104 | 0.2885 | 0.3099 | 0.2911 |
 
-The row draws 2.35 mW at tt, 1.2 V and 25 MHz gating (limit 4 mW). The slew legs took 0.59 mW of it in
-the driver's design run at tt.
+The row draws 2.38 mW at tt, 1.2 V and 25 MHz gating (limit 4 mW). The slew legs took 0.59 mW of
+it in the driver's design run at tt.
 
 The model, the tester procedure and the delay cell have benches of their own. The table below
 gives their figures from the same clean-clone run, with the drawn core extracted and the rest
@@ -70,68 +70,66 @@ schematic. The widths are compared on the lumped far-tap circuit at W = 0, 16 (t
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Model width error, worst of three codes (%) | at most 10 | 1.36 | 2.35 | 1.81 | 1.66 | 1.17 |
-| Tester prediction error, worst code (%) | at most 15 | 5.0 | 2.6 | 8.0 | 3.1 | 5.9 |
+| Model width error, worst of three codes (%) | at most 10 | 1.16 | 2.40 | 1.94 | 1.69 | 1.13 |
+| Tester prediction error, worst code (%) | at most 15 | 5.1 | 2.6 | 8.1 | 3.2 | 5.7 |
 | Delay cell's NMOS- over PMOS-starved delay | own, 1.0 to 1.5 | 1.21 | 1.14 | 1.17 | 1.23 | 1.21 |
-| Model jitter estimate at W = 0 / W = 16 (ps) | none | 0.60 / 0.74 | 0.98 / 1.19 | 0.72 / 0.85 | 0.56 / 0.70 | 0.39 / 0.49 |
-
-The model bench failed at ss_cold and ss_hot in that run, because its receiver deck still held
-a 50 ps gap, which the new receiver does not pass as a full pulse at the slow corners. The gaps
-now start at 115 ps, just under the shortest generator width (120 ps at ff_hot). The model's
-width errors above come from `signoff sim signoff/auclane.toml model` at the five corners with
-the new gaps after that run, on the same netlists (1.31 %, 1.58 % and 1.03 % at tt, ff_cold and
-ff_hot with the old gaps); its jitter estimates at ss_cold and ss_hot come from the same
-reruns. The model's typical curve, which the tester reads, was made again with the new gaps and
-moved by at most 0.5 ps.
+| Model jitter estimate at W = 0 / W = 16 (ps) | none | 0.61 / 0.75 | 1.03 / 1.23 | 0.78 / 0.90 | 0.56 / 0.70 | 0.40 / 0.50 |
 
 The receiver passes GATE and GATE_DELAY through the same line inverter and five inverters to a
 pass gate: GPIX follows the GATE chain while the GATE_DELAY chain is low and is pulled low while
 it is high, so it holds no state and stays low whenever GATE is low. Its own addition to the
 width is within 2.5 ps at every corner, so the shortest gate is the generator's own, which the
-test ring sees. The tester's margin is now 7 % or more at every corner. The bank's base of 11
-units and fixed group of 109 units put W = 0 between 120.5 ps (ff_hot) and 241.7 ps (ss_cold),
-inside the 120 to 250 ps range with under 1 % to spare at ff_hot, because the W = 0 width spreads
-2.06 times over the corners against the range's 2.08 (`doc/notes/bank-shortest-gate-band.md`).
-The largest code step at tt is the last one (W = 62 to 63), 9.3 % of the width; near W = 0 and
-W = 16 a step is 4.3 % and 3.8 %.
+test ring sees. The bank's base of 11 units and fixed group of 109 units put W = 0 between
+120.5 ps (ff_hot) and 241.6 ps (ss_cold), inside the 120 to 250 ps range with under 1 % to spare
+at ff_hot (`doc/notes/bank-shortest-gate-band.md`). The largest code step at tt is the last one
+(W = 62 to 63), 9.3 % of the width; near W = 0 and W = 16 a step is 4.3 % and 3.8 %.
 
-The line's edge at the taps is three times faster than before (1.85 V/ns at tap 10 at tt), and
-each tap's pair of line inverters has 7.5 um^2 of gate, alike at every tap, with the taps set
-apart by length. In the pair bench, 40 receiver pairs at tap 1's sizes and 40 at tap 10's, each
-its own mismatch draw, are timed on the slope of their own tap, which the bench measures first on
-both drivers and their full lines at the same corner. The pair's width sigma is 1.4 to 3.9 ps in
-nine of the ten samples and 4.19 ps in one sample at ss_hot, where the line rises at 0.78 V/ns at
-tap 1; that row is listed in `signoff/pending`. The whole row's four mismatch samples give a
-tap-to-tap spread of 7.7 to 11.1 ps at tt (earlier 15.2 to 17.8 ps) and 15.2 to 18.5 ps at
-ss_cold, under the 30 ps limit in every sample and under the 20 ps aim at W = 16.
+The line's edge at the taps is three times faster than on the first row (1.79 V/ns at tap 10 at
+tt). Each tap's line inverters have 2.5 um^2 of PMOS and 8 um^2 of NMOS gate, alike at every
+tap, with the taps set apart by length. In the pair bench, 40 receiver pairs at tap 1's sizes and
+40 at tap 10's, each its own mismatch draw, are timed on the slope of their own tap, which the
+bench measures first on both drivers and their full lines at the same corner. The pair's width
+sigma is 1.3 to 4.0 ps over the ten samples, with 3.99 ps at ss_hot, where the line rises at
+0.72 V/ns at tap 1 (`doc/notes/rx-pair-sigma-slow-edge.md`). The whole row's four mismatch
+samples give a tap-to-tap spread of 7.1 to 10.2 ps at tt and 13.3 to 16.9 ps at ss_cold, under the
+30 ps limit in every sample and under the 20 ps aim at W = 16.
 
 Mismatch at the 300 ps code is run at tt, 1.08 V, with the code nearest 300 ps at each end taken
 from the recorded search in `doc/code_300ps.txt` (W = 12, 303.9 ps, at -20 C and W = 23,
 297.0 ps, at 85 C, made by `make code300` with the drawn core). In the 40-run mismatch bench the
-width at that code stays within -8.9 % to +15.4 % of the mismatch-free run at -20 C (sigma
-5.5 %) and within -9.2 % to +10.0 % at 85 C (sigma 4.6 %), against the limit of 25 %, and every
-run starts. The design aim of a sigma under 6 % is met at both ends.
+width at that code stays within -8.5 % to +15.5 % of the mismatch-free run at -20 C (sigma
+5.6 %) and within -9.0 % to +10.0 % at 85 C (sigma 4.6 %), against the limit of 25 %, and every
+run starts. The design aim of a sigma under 6 % is met at both ends. With mismatch in one block
+at a time the drawn delay generator now has the largest share, followed by the row driver and
+the reference (`doc/mismatch_shares.rst`).
 
 The far-tap jitter is a .noise estimate at W = 63 and meets the 5 ps stretch goal at four
-corners (3.58 ps at tt, 2.32 to 3.72 ps at the others); ss_cold gives 5.90 ps. The skew stays
-under the 60 ps design target at every corner. The threshold split that sets it grew with the
-faster edge to 120 mV at tt, past the 100 mV ceiling of the `tap_split` row, which was set for
-the slower edge and is listed. The row with every pixel at the receiver's 50 fF input (rows
-`pixel_rx_*`) still gates every tap with under 1 ps of spread, but with the faster edge its skew
-is 306 ps at tt; it now stands as a stress case until each segment gets its own gate line.
+corners (4.16 ps at tt, 2.78 to 4.41 ps at the others); ss_cold gives 6.59 ps. The skew stays
+under the 60 ps design target at every corner, but not at the crossing of ff transistors at
+1.08 V with the slow line, which gives 89.1 ps (`doc/crossings.rst`). The threshold split that
+sets the skew grew with the faster edge to 121 mV at tt, past the 100 mV ceiling of the
+`tap_split` row, which was set for the slower edge and is listed.
+
+Only the pixel at each tap is gated. The other pixels of a segment are 2 fF loads on the row
+lines, and a local gate line that carries each tap's gate to its 37 pixels is not built after
+two recorded attempts: a pulse of the W = 0 range does not cross a buffer stage strong enough
+for the line's 0.35 pF (`doc/notes/rx-output-stage-edges-not-pulses.md`). The row with every
+pixel at the receiver's 50 fF input (rows `pixel_rx_*`) still gates every tap with under 1 ps of
+spread, but its skew is 314 ps at tt; it stands as a stress case.
 
 The plot below shows taps 1, 5 and 10 at both end codes at tt, one period after steady state.
 It was made by `doc/plot_row.py` from the tt run folder of the row bench in the same clean-clone
 run (drawn core extracted, the rest schematic). The model's width against code at three corners
-is plotted in the datasheet, `doc/datasheet.rst`.
+is plotted in the datasheet, `doc/datasheet.rst`, whose section 14 tells an integrator how to
+place the row in an own deck.
 
 ![Tap outputs at tt](doc/row_tt.png)
 
-The rows that are not met (the receiver pair's sigma in one ss_hot sample, the slope match at
-four corners, the threshold split's ceiling, the delay-law band at the cold corners, the jitter
-stretch goal at ss_cold and the stress case with every pixel at the receiver's input) are listed
-with their reasons in `signoff/pending`, which CI prints. The sign-off's last line is SIGNOFF
-OPEN while any row is listed.
+The rows that are not met (the slope match, the threshold split's ceiling, the delay-law band at
+the cold corners, the jitter stretch goal at ss_cold and the stress case with every pixel at the
+receiver's input), and the local gate lines that are not built, are listed with their reasons in
+`signoff/pending`, which CI prints. The sign-off's last line is SIGNOFF OPEN while any row is
+listed.
 
 ### 2.1 Drawn core
 
@@ -218,32 +216,32 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 ## 5. Run time
 
-The clean-clone run of `.ci/run` that made the tables (commit b81da9b, 18:58 to 19:39 UTC on
-2026-12-21) took about 41 minutes on 8 cores, over the 30-minute aim, with 290 run-minutes of
-ngspice in the sign-off of `signoff/auclane.toml` (2352 s of wall time) and the three block
-configurations 16 s, 32 s and under a minute. Other simulations ran on the same machine during
-that run. The earlier clean-clone run of commit 24a46a2 took 17 minutes with 183 run-minutes.
-`.ci/run` prints the time of each configuration and, from `auclane/run_cost.py`, each bench's
-run minutes: the wall time of its runs summed. The sign-off runs eight jobs at a time, one
-ngspice thread each, except the model and tester benches, which run three decks at once inside
-each job. The table gives each bench of that run.
+The clean-clone run of `.ci/run` that made the tables (commit ec93d9e, 22:27 to 23:04 UTC on
+2026-12-21) took 37.5 minutes on 8 cores, over the 30-minute aim, with 241.5 run-minutes of
+ngspice in the sign-off of `signoff/auclane.toml` (1960 s of wall time), about 6 minutes for
+`make example` and the three block configurations 15 s, 28 s and under a minute. The
+mismatch-share runs (three jobs) shared the machine for most of that run. CI's own run of the
+state before took 1604 s. `.ci/run` prints the time of each configuration and, from
+`auclane/run_cost.py`, each bench's run minutes: the wall time of its runs summed. The sign-off
+runs eight jobs at a time, one ngspice thread each, except the model and tester benches, which
+run three decks at once inside each job. The table gives each bench of that run.
 
 | Bench | Runs | Run minutes | What one run simulates |
 |---|---|---|---|
-| row | 19 | 71.2 | whole row, two or three codes (five corners at 25 and 50 MHz, four samples at tt and four at ss_cold, 50 fF pixels) |
-| rx_pairs | 10 | 63.5 | both drivers on their lines, then 80 receivers on the slopes they gave |
-| mismatch | 80 | 52.1 | far-tap circuit on the 10 us ramp, and its twin from the operating point |
-| model | 5 | 36.5 | block decks, three far-tap widths and the two rings |
-| jitter | 5 | 14.2 | .noise of each stage and one transient |
-| tester | 5 | 10.7 | two rings to their fifth edge and three far-tap widths |
-| delay_law | 5 | 7.9 | generator widths and two ring periods |
-| ring_cosim | 1 | 7.2 | ring at W = 55 with the controller, to DIV_OUT's second edge |
-| flow | 1 | 6.4 | the controller through the OpenROAD flow |
-| taps, slopes, startup, startup_off, rx_edges, cell, segment, logic | 41 | 18.9 | the short benches |
-| planted faults | 3 | 1.4 | taps, cell and logic benches on patched copies |
+| row | 19 | 56.8 | whole row, two or three codes (five corners at 25 and 50 MHz, four samples at tt and four at ss_cold, 50 fF pixels) |
+| rx_pairs | 10 | 56.4 | both drivers on their lines, then 80 receivers on the slopes they gave |
+| mismatch | 80 | 33.5 | far-tap circuit on the 10 us ramp, and its twin from the operating point |
+| delay_law | 5 | 30.7 | generator widths and two ring periods, the lines loaded by the ten receivers |
+| model | 5 | 18.9 | block decks, three far-tap widths and the two rings |
+| jitter | 5 | 8.6 | .noise of each stage and one transient |
+| ring_cosim | 1 | 8.6 | ring at W = 55 with the controller, to DIV_OUT's second edge |
+| tester | 5 | 6.5 | two rings to their fifth edge and three far-tap widths |
+| flow | 1 | 3.4 | the controller through the OpenROAD flow |
+| slopes, startup, taps, startup_off, rx_edges, cell, segment, logic | 41 | 16.6 | the short benches |
+| planted faults | 3 | 1.3 | taps, cell and logic benches on patched copies |
 
-The new receivers made every far-tap run dearer (the mismatch bench from 25.6 to 52.1 minutes
-and the model from 15.9 to 36.5), and the pair bench and the ss_cold samples were added. Since
-that run the pair bench keeps its reference line idle while the pairs switch, at a 20 ps step
-limit. On a 2-core machine the sign-off would take about 145 minutes, past CI's 120, so the run's
-cost is listed in `signoff/pending` (`ci_time`).
+The run minutes depend on the load of the machine: the clean-clone run of cdc168c took 317.2
+run-minutes, with the delay-law bench at 8.9, while three design helpers simulated beside it. The
+delay-law bench grew from 8.9 to 30.7 run-minutes since its lines carry the ten receivers as
+tap_rx instances instead of a lumped estimate. On a 2-core machine the sign-off would take about
+121 minutes, past CI's 120, so the run's cost is listed in `signoff/pending` (`ci_time`).

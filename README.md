@@ -216,32 +216,33 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 ## 5. Run time
 
-The clean-clone run of `.ci/run` that made the tables (commit ec93d9e, 22:27 to 23:04 UTC on
-2026-12-21) took 37.5 minutes on 8 cores, over the 30-minute aim, with 241.5 run-minutes of
-ngspice in the sign-off of `signoff/auclane.toml` (1960 s of wall time), about 6 minutes for
-`make example` and the three block configurations 15 s, 28 s and under a minute. The
-mismatch-share runs (three jobs) shared the machine for most of that run. CI's own run of the
-state before took 1604 s. `.ci/run` prints the time of each configuration and, from
-`auclane/run_cost.py`, each bench's run minutes: the wall time of its runs summed. The sign-off
-runs eight jobs at a time, one ngspice thread each, except the model and tester benches, which
-run three decks at once inside each job. The table gives each bench of that run.
+The clean-clone run of `.ci/run` of commit aecd0b7 (23:16 to 23:49 UTC on 2026-12-21, nothing
+else running) took 32.4 minutes on 8 cores, over the 30-minute aim, with 194.9 run-minutes of
+ngspice in the sign-off of `signoff/auclane.toml` (1646 s of wall time), about 6 minutes for
+`make example` in one ngspice run, and the three block configurations 15 s, 31 s and 39 s. Its
+sign-off figures equal those of the ec93d9e run in the tables above, value for value. `.ci/run`
+prints the time of each configuration and, from `auclane/run_cost.py`, each bench's run
+minutes: the wall time of its runs summed. The sign-off runs eight jobs at a time, one ngspice
+thread each, except the model and tester benches, which run three decks at once inside each
+job. The table gives each bench of that run.
 
 | Bench | Runs | Run minutes | What one run simulates |
 |---|---|---|---|
-| row | 19 | 56.8 | whole row, two or three codes (five corners at 25 and 50 MHz, four samples at tt and four at ss_cold, 50 fF pixels) |
-| rx_pairs | 10 | 56.4 | both drivers on their lines, then 80 receivers on the slopes they gave |
+| row | 19 | 50.6 | whole row, two or three codes (five corners at 25 and 50 MHz, four samples at tt and four at ss_cold, 50 fF pixels) |
+| rx_pairs | 10 | 40.3 | both drivers on their lines, then 80 receivers on the slopes they gave |
 | mismatch | 80 | 33.5 | far-tap circuit on the 10 us ramp, and its twin from the operating point |
-| delay_law | 5 | 30.7 | generator widths and two ring periods, the lines loaded by the ten receivers |
-| model | 5 | 18.9 | block decks, three far-tap widths and the two rings |
-| jitter | 5 | 8.6 | .noise of each stage and one transient |
-| ring_cosim | 1 | 8.6 | ring at W = 55 with the controller, to DIV_OUT's second edge |
-| tester | 5 | 6.5 | two rings to their fifth edge and three far-tap widths |
-| flow | 1 | 3.4 | the controller through the OpenROAD flow |
-| slopes, startup, taps, startup_off, rx_edges, cell, segment, logic | 41 | 16.6 | the short benches |
-| planted faults | 3 | 1.3 | taps, cell and logic benches on patched copies |
+| delay_law | 5 | 19.1 | generator widths and two ring periods, the lines loaded by the ten receivers |
+| model | 5 | 16.8 | block decks, three far-tap widths and the two rings |
+| tester | 5 | 8.3 | two rings to their fifth edge and three far-tap widths |
+| jitter | 5 | 6.3 | .noise of each stage and one transient |
+| ring_cosim | 1 | 4.6 | ring at W = 55 with the controller, to DIV_OUT's second edge |
+| flow | 1 | 2.7 | the controller through the OpenROAD flow |
+| slopes, startup, rx_edges, taps, startup_off, cell, segment, logic | 41 | 11.1 | the short benches |
+| planted faults | 3 | 1.4 | taps, cell and logic benches on patched copies |
 
-The run minutes depend on the load of the machine: the clean-clone run of cdc168c took 317.2
-run-minutes, with the delay-law bench at 8.9, while three design helpers simulated beside it. The
-delay-law bench grew from 8.9 to 30.7 run-minutes since its lines carry the ten receivers as
-tap_rx instances instead of a lumped estimate. On a 2-core machine the sign-off would take about
-121 minutes, past CI's 120, so the run's cost is listed in `signoff/pending` (`ci_time`).
+The run minutes depend on the load of the machine: the ec93d9e run took 241.5 run-minutes with
+the mismatch-share runs beside it, and the cdc168c run 317.2 with three design helpers
+simulating. The delay-law bench costs about twice what it did (8.9 run-minutes in a loaded run)
+since its lines carry the ten receivers as tap_rx instances instead of a lumped estimate. On a
+2-core machine the sign-off would take about 98 minutes, under CI's 120. The run is over the
+30-minute aim on 8 cores, so its cost stays listed in `signoff/pending` (`ci_time`).

@@ -257,7 +257,8 @@ receiver (50 fF) gated every tap at tt with 314 ps of skew and 0.66 ps of width 
 mismatch), against 48.1 ps with the earlier 0.55 V/ns edge. Such a load is not supported. Each
 tap drives one pixel's enable switch (section 14.3). A local gate line that carries a tap's gate
 to the 37 pixels of its segment has not been built: two attempts to drive its 0.35 pF lost the
-W = 0 gate (section 15).
+W = 0 gate (section 15), and a third, with the two edges on two local lines and a gate in each
+pixel, has so far been run only on the two-ramp deck.
 
 11. Input timing
 ================

@@ -496,10 +496,11 @@ are not built after two recorded attempts.
      - Not built. A local gate line a segment (37 pixel enables, about 0.35 pF on 1 um
        Metal3) was tried in two recorded attempts: buffers after the combining stage and a
        pass gate scaled to drive the line both lose the W = 0 gate, because a 120 ps to 250 ps
-       pulse does not cross a stage whose edges take 70 ps to 80 ps. The next attempt carries
-       both edges on two local lines and forms the gate in each pixel.
+       pulse does not cross a stage whose edges take 70 ps to 80 ps. A third attempt carries
+       both edges on two local lines and forms the gate in each pixel; on the two-ramp deck it
+       kept t_rx within 4.7 ps at tt, ss_cold and ff_hot, and it is not yet in the row.
      - signoff/pending ``local_gate_line``; notes ``rx-output-stage-line-drive.md`` and
-       ``rx-output-stage-edges-not-pulses.md``. The rows ``pixel_rx_*`` stay as the stress
+       ``rx-output-stage-edges-not-pulses.md`` and ``local-line-edges-pixel-gate.md``. The rows ``pixel_rx_*`` stay as the stress
        case of a receiver at every pixel.
    * - R42
      - Benches copy device sizes of cir/, the delay law names a literal 300 ps code, two

@@ -113,7 +113,10 @@ sets the skew grew with the faster edge to 121 mV at tt, past the 100 mV ceiling
 Only the pixel at each tap is gated. The other pixels of a segment are 2 fF loads on the row
 lines, and a local gate line that carries each tap's gate to its 37 pixels is not built after
 two recorded attempts: a pulse of the W = 0 range does not cross a buffer stage strong enough
-for the line's 0.35 pF (`doc/notes/rx-output-stage-edges-not-pulses.md`). The row with every
+for the line's 0.35 pF (`doc/notes/rx-output-stage-edges-not-pulses.md`). A third attempt, which
+carries the two edges on two local lines and forms the gate in each pixel, kept the receiver's
+offset within 4.7 ps at tt, ss_cold and ff_hot on the two-ramp deck and is the next to be built
+into the row (`doc/notes/local-line-edges-pixel-gate.md`). The row with every
 pixel at the receiver's 50 fF input (rows `pixel_rx_*`) still gates every tap with under 1 ps of
 spread, but its skew is 314 ps at tt; it stands as a stress case.
 

@@ -247,5 +247,7 @@ The run minutes depend on the load of the machine: the ec93d9e run took 241.5 ru
 the mismatch-share runs beside it, and the cdc168c run 317.2 with three design helpers
 simulating. The delay-law bench costs about twice what it did (8.9 run-minutes in a loaded run)
 since its lines carry the ten receivers as tap_rx instances instead of a lumped estimate. On a
-2-core machine the sign-off would take about 98 minutes, under CI's 120. The run is over the
-30-minute aim on 8 cores, so its cost stays listed in `signoff/pending` (`ci_time`).
+2-core machine the sign-off would take about 98 minutes, under CI's 120. The clean-clone run of
+commit fb9ebce, whose netlists and figures are the same, took 29.9 minutes (182.7 run-minutes).
+The 30-minute aim on 8 cores is thus met only narrowly, so the run's cost stays listed in
+`signoff/pending` (`ci_time`).

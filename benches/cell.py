@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # cell.py   Delay cell alone, edge ratio of its first stage
 # ---------------------------------------------------------------------------
-import subprocess
 import sys
 from pathlib import Path
 
@@ -34,7 +33,7 @@ def main():
         ratio = model_bench.ratio_of(cells["code"])
         ratio_fix = model_bench.ratio_of(cells["fix"])
     except (far_tap.SimulationError, WaveformError, model.ModelError,
-            subprocess.TimeoutExpired, ValueError) as error:
+            ValueError) as error:
         print(f"cell: {error}", file=sys.stderr)
         return 1
 

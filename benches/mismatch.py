@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # mismatch.py   One mismatch sample and its mismatch-free twin
 # ---------------------------------------------------------------------------
-import subprocess
 import sys
 from pathlib import Path
 
@@ -48,8 +47,7 @@ def main():
         if width is not None:
             print(f"width_ps = {width * 1e12:.6g}")
             print(f"width_dev_pct = {width_deviation_pct(width, width_twin):.6g}")
-    except (far_tap.SimulationError, WaveformError, CodeRecordError,
-            subprocess.TimeoutExpired) as error:
+    except (far_tap.SimulationError, WaveformError, CodeRecordError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,7 +3,6 @@
 # model.py   Model bench: block decks, fit and far-tap comparison
 # ---------------------------------------------------------------------------
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -286,7 +285,7 @@ def main():
         figures, curve, step = build(logs, folder, vdd)
         write_curve(folder / "width_curve.csv", corner, curve, step)
     except (BenchError, far_tap.SimulationError, WaveformError, model.ModelError,
-            subprocess.TimeoutExpired, ValueError) as error:
+            ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

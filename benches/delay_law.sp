@@ -7,6 +7,7 @@ Auclane delay law: short widths against the test ring's period step
 .include $ROOT/cir/row_segment.sp
 .include $ROOT/cir/row_lines.sp
 .include $ROOT/cir/tap_sizes.sp
+.include $ROOT/cir/row.sp
 .include $ROOT/benches/code_300.inc
 
 .param wcode    = 0
@@ -35,34 +36,24 @@ Rw4  w4s w4 50
 Vw5  w5s 0 {vdd * (floor(wcode / 32) - 2 * floor(wcode / 64))}
 Rw5  w5s w5 50
 
-* ---- row core, lines and taps -----------------------------------------------------
+* ---- row ---------------------------------------------------------------------
 * RING_OUT feeds the test controller's first flip-flop.
-XCORE  vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out g0 d0  row_core
-XLINES g0 d0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 0 row_lines
+XROW   vdd 0 gate_in w0 w1 w2 w3 w4 w5 test_en ring_out
++ gpix1 gpix2 gpix3 gpix4 gpix5 gpix6 gpix7 gpix8 gpix9 gpix10 row
 + rsq_tm2={rsq_tm2} ca_tm2={ca_tm2} cf_tm2={cf_tm2} k_wire={k_wire} w_line={w_line}
 + l_seg={l_seg} pitch={pitch} c_pixel={c_pixel}
-XTAP1  vdd 0 g1  d1  gpix1  tap_rx wp={tap_wp1}  wn={tap_wn1}  lpmos={tap_lp1}  lnmos={tap_ln1}
-XTAP2  vdd 0 g2  d2  gpix2  tap_rx wp={tap_wp2}  wn={tap_wn2}  lpmos={tap_lp2}  lnmos={tap_ln2}
-XTAP3  vdd 0 g3  d3  gpix3  tap_rx wp={tap_wp3}  wn={tap_wn3}  lpmos={tap_lp3}  lnmos={tap_ln3}
-XTAP4  vdd 0 g4  d4  gpix4  tap_rx wp={tap_wp4}  wn={tap_wn4}  lpmos={tap_lp4}  lnmos={tap_ln4}
-XTAP5  vdd 0 g5  d5  gpix5  tap_rx wp={tap_wp5}  wn={tap_wn5}  lpmos={tap_lp5}  lnmos={tap_ln5}
-XTAP6  vdd 0 g6  d6  gpix6  tap_rx wp={tap_wp6}  wn={tap_wn6}  lpmos={tap_lp6}  lnmos={tap_ln6}
-XTAP7  vdd 0 g7  d7  gpix7  tap_rx wp={tap_wp7}  wn={tap_wn7}  lpmos={tap_lp7}  lnmos={tap_ln7}
-XTAP8  vdd 0 g8  d8  gpix8  tap_rx wp={tap_wp8}  wn={tap_wn8}  lpmos={tap_lp8}  lnmos={tap_ln8}
-XTAP9  vdd 0 g9  d9  gpix9  tap_rx wp={tap_wp9}  wn={tap_wn9}  lpmos={tap_lp9}  lnmos={tap_ln9}
-XTAP10 vdd 0 g10 d10 gpix10 tap_rx wp={tap_wp10} wn={tap_wn10} lpmos={tap_lp10} lnmos={tap_ln10}
 XCRING ring_out 0 cparasitic c=5f
 
 .control
-save v(xcore.gate_e) v(xcore.gate_delay_e) v(ring_out)
+save v(xrow.xcore.gate_e) v(xrow.xcore.gate_delay_e) v(ring_out)
 let half = 0.5 * vsupply
 
 * ---- width at W = 0 -------------------------------------------------------------
 tran 2p 8n 0 10p
 let t_fast = -1
 let t_delay = -1
-meas tran t_fast when v(xcore.gate_e) = $&half rise=1
-meas tran t_delay when v(xcore.gate_delay_e) = $&half rise=1
+meas tran t_fast when v(xrow.xcore.gate_e) = $&half rise=1
+meas tran t_delay when v(xrow.xcore.gate_delay_e) = $&half rise=1
 if t_fast lt 0 | t_delay lt 0
   echo "delay_law: no edge at W = 0"
   quit 1
@@ -75,8 +66,8 @@ reset
 tran 2p 10n 0 10p
 let t_fast = -1
 let t_delay = -1
-meas tran t_fast when v(xcore.gate_e) = $&half rise=1
-meas tran t_delay when v(xcore.gate_delay_e) = $&half rise=1
+meas tran t_fast when v(xrow.xcore.gate_e) = $&half rise=1
+meas tran t_delay when v(xrow.xcore.gate_delay_e) = $&half rise=1
 if t_fast lt 0 | t_delay lt 0
   echo "delay_law: no edge at the 300 ps code"
   quit 1

@@ -54,7 +54,8 @@ Pin           Direction  Function
 ============  =========  ==========================================================
 VDD, VSS      supply     1.08 V to 1.32 V core supply
 GATE_IN       input      rising edge starts a gate
-W0 .. W5      input      width code W, W5 the most significant bit
+W0 .. W5      input      width code W, W5 the most significant bit; held static while the
+                         row gates and changed between frames (section 14.3)
 TEST_EN       input      high closes the delayed branch into a ring and holds both lines low
 RING_OUT      output     ring output, to the test controller's clock input
 GPIX1..10     output     pixel gate at taps 1 (near) to 10 (far)
@@ -513,6 +514,9 @@ GPIX1..10       a 1 um / 0.13 um sg13_lv_nmos gate (the pixel's enable switch) a
 Each GPIX drives one pixel's enable switch. The other pixels of a segment are modelled by
 c_pixel on the row lines and have no gate of their own yet (section 15). GATE_IN must stay high
 and low for at least 10 ns each (section 11).
+
+W is held static while the row gates and is changed between frames, because after a change the
+first gates miss the new width until the code bank's bias has settled.
 
 14.4 Definitions
 ----------------

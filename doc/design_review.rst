@@ -596,6 +596,12 @@ are not built after two recorded attempts.
      - minor
      - The datasheet states the minimum GATE_IN high time as the gate plus 0.5 ns.
      - Rows ``gate_high_margin`` and ``gate_min_times_taps`` at 50 MHz.
+   * - R54
+     - The test document's ratio check, 9 to 12.5, rejected every real reading; a code change
+       while gating mis-set the next gates.
+     - moderate
+     - Check reads 12 to 16.5; the datasheet holds W static while gating.
+     - No test reads the documents.
 
 On that receiver (two-stage chains) and the reworked driver and bank, the reviewer also
 worked these cases and found no fault: every node of the combining stage is

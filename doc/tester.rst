@@ -46,8 +46,8 @@ A reading that fails any of these checks gives no table:
 
 - a frequency that is not a finite positive number;
 - DIV_OUT at W = 63 not below DIV_OUT at W = 62, which also catches swapped readings;
-- T63 / (T63 - T62) outside 12 to 16.5 (14.1 to 14.6 at the five corners); at those ratios an
-  error of more than 1.7 % in either frequency takes it outside;
+- T63 / (T63 - T62) outside 12 to 16.5 (14.1 to 14.5 at the five corners); at those ratios an
+  error of more than 1.6 % in either frequency takes it outside;
 - a scale outside 0.5 to 2 (0.76 to 1.45 at the five corners).
 
 4. Results

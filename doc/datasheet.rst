@@ -345,8 +345,9 @@ width-code curve (auclane/typical_curve.csv, made by ``make typical-curve``)::
 The procedure (auclane/tester.py) uses nothing that depends on the corner and never extrapolates
 the ring's local slope. It rejects a frequency that is not a positive finite number, a W = 63
 reading that is not below the W = 62 reading, a ratio T63 / (T63 - T62) outside 12 to 16.5 (14.1
-to 14.5 at the corners) and a scale outside 0.5 to 2. The table gives its errors against the
-lumped far-tap circuit at the five corners (``tester`` bench, sign-off run of section 4).
+to 14.5 at the corners in the clean-clone run of commit 1aacc9b, whose scales and errors equal the
+table's) and a scale outside 0.5 to 2. The table gives its errors against the lumped far-tap
+circuit at the five corners (``tester`` bench, sign-off run of section 4).
 
 =========  =======  ===========  ===========  ===========
 Corner     Scale    W = 0        W = 16       W = 63

@@ -42,7 +42,9 @@ Period over step        12 to 16.5    T63 / (T63 - T62) outside it is a garbled 
 3. Rejected readings
 ====================
 
-A reading that fails any of these checks gives no table:
+A reading that fails any of these checks gives no table. The corner figures in brackets come
+from the tester bench in the clean-clone sign-off run of commit 1aacc9b (drawn core extracted,
+the rest schematic):
 
 - a frequency that is not a finite positive number;
 - DIV_OUT at W = 63 not below DIV_OUT at W = 62, which also catches swapped readings;

@@ -219,35 +219,35 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 ## 5. Run time
 
-The clean-clone run of `.ci/run` of commit aecd0b7 (23:16 to 23:49 UTC on 2026-12-21, nothing
-else running) took 32.4 minutes on 8 cores, over the 30-minute aim, with 194.9 run-minutes of
-ngspice in the sign-off of `signoff/auclane.toml` (1646 s of wall time), about 6 minutes for
-`make example` in one ngspice run, and the three block configurations 15 s, 31 s and 39 s. Its
-sign-off figures equal those of the ec93d9e run in the tables above, value for value. `.ci/run`
-prints the time of each configuration and, from `auclane/run_cost.py`, each bench's run
-minutes: the wall time of its runs summed. The sign-off runs eight jobs at a time, one ngspice
-thread each, except the model and tester benches, which run three decks at once inside each
-job. The table gives each bench of that run.
+The clean-clone run of `.ci/run` of commit 1aacc9b (18:49 to 19:16 UTC on 2026-12-22, empty
+HOME, nothing else simulating) took 26.5 minutes on 8 cores, with 168.0 run-minutes of ngspice in
+the sign-off of `signoff/auclane.toml` (1387 s of wall time), about 2 minutes for `make example`
+in one ngspice run, and the three block configurations 8 s, 18 s and 27 s. The sign-off figures
+read from it (far-tap widths, skew, power, jitter, pair sigma and tester errors) equal those of
+the ec93d9e run in the tables above. `.ci/run` prints the time of each configuration and, from
+`auclane/run_cost.py`, each bench's run minutes: the wall time of its runs summed. The sign-off
+runs eight jobs at a time, one ngspice thread each, except the model and tester benches, which
+run three decks at once inside each job. The table gives each bench of that run.
 
 | Bench | Runs | Run minutes | What one run simulates |
 |---|---|---|---|
-| row | 19 | 50.6 | whole row, two or three codes (five corners at 25 and 50 MHz, four samples at tt and four at ss_cold, 50 fF pixels) |
-| rx_pairs | 10 | 40.3 | both drivers on their lines, then 80 receivers on the slopes they gave |
-| mismatch | 80 | 33.5 | far-tap circuit on the 10 us ramp, and its twin from the operating point |
-| delay_law | 5 | 19.1 | generator widths and two ring periods, the lines loaded by the ten receivers |
-| model | 5 | 16.8 | block decks, three far-tap widths and the two rings |
-| tester | 5 | 8.3 | two rings to their fifth edge and three far-tap widths |
-| jitter | 5 | 6.3 | .noise of each stage and one transient |
-| ring_cosim | 1 | 4.6 | ring at W = 55 with the controller, to DIV_OUT's second edge |
-| flow | 1 | 2.7 | the controller through the OpenROAD flow |
-| slopes, startup, rx_edges, taps, startup_off, cell, segment, logic | 41 | 11.1 | the short benches |
-| planted faults | 3 | 1.4 | taps, cell and logic benches on patched copies |
+| row | 19 | 40.7 | whole row, two or three codes (five corners at 25 and 50 MHz, four samples at tt and four at ss_cold, 50 fF pixels) |
+| rx_pairs | 10 | 36.0 | both drivers on their lines, then 80 receivers on the slopes they gave |
+| mismatch | 80 | 29.9 | far-tap circuit on the 10 us ramp, and its twin from the operating point |
+| model | 5 | 15.2 | block decks, three far-tap widths and the two rings |
+| delay_law | 5 | 15.1 | generator widths and two ring periods, the lines loaded by the ten receivers |
+| tester | 5 | 7.7 | two rings to their fifth edge and three far-tap widths |
+| jitter | 5 | 5.9 | .noise of each stage and one transient |
+| ring_cosim | 1 | 4.4 | ring at W = 55 with the controller, to DIV_OUT's second edge |
+| flow | 1 | 2.6 | the controller through the OpenROAD flow |
+| slopes, startup, rx_edges, taps, startup_off, cell, cells, segment, logic | 39 | 9.5 | the short benches |
+| planted faults | 3 | 1.0 | taps, cell and logic benches on patched copies |
 
-The run minutes depend on the load of the machine: the ec93d9e run took 241.5 run-minutes with
-the mismatch-share runs beside it, and the cdc168c run 317.2 with three design helpers
-simulating. The delay-law bench costs about twice what it did (8.9 run-minutes in a loaded run)
-since its lines carry the ten receivers as tap_rx instances instead of a lumped estimate. On a
-2-core machine the sign-off would take about 98 minutes, under CI's 120. The clean-clone run of
-commit fb9ebce, whose netlists and figures are the same, took 29.9 minutes (182.7 run-minutes).
-The 30-minute aim on 8 cores is thus met only narrowly, so the run's cost stays listed in
-`signoff/pending` (`ci_time`).
+The run minutes depend on the load of the machine: the quiet clean-clone runs of aecd0b7 and
+fb9ebce, with the same netlists, took 32.4 minutes (194.9 run-minutes) and 29.9 minutes (182.7),
+that of e593926 34.4 minutes (214.2), and the cdc168c run 317.2 run-minutes with three design
+helpers simulating. The delay-law bench costs about twice what it did (8.9 run-minutes in a
+loaded run) since its lines carry the ten receivers as tap_rx instances instead of a lumped
+estimate. On a 2-core machine the sign-off would take about 84 to 107 minutes (run minutes over
+two), under CI's 120. The 30-minute aim on 8 cores is met in two of these four runs, so the
+run's cost stays listed in `signoff/pending` (`ci_time`).
